@@ -1,0 +1,164 @@
+import math
+
+import numpy as np
+import pytest
+
+from meas import rf, wave
+
+F0 = 915e6
+
+
+def sampled(function, cycles=20, per_cycle=97):
+    t = np.arange(cycles * per_cycle + 1) / (per_cycle * F0)
+    return t, function(t)
+
+
+def test_phasor_amplitude_and_phase():
+    t, y = sampled(lambda t: 0.7 + 0.3 * np.cos(2 * math.pi * F0 * t + 0.5) + 0.2 * np.cos(4 * math.pi * F0 * t))
+    value = wave.phasor(t, y, F0, t[-1], 8)
+    assert abs(value) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(value) == pytest.approx(0.5, abs=2e-3)
+    assert wave.mean(t, y, t[-1], 8 / F0) == pytest.approx(0.7, abs=2e-3)
+
+
+def test_phasor_sine_lags_cosine():
+    t, y = sampled(lambda t: np.sin(2 * math.pi * F0 * t))
+    assert np.degrees(np.angle(wave.phasor(t, y, F0, t[-1], 4))) == pytest.approx(-90, abs=0.5)
+
+
+def test_phasor_second_harmonic():
+    t, y = sampled(lambda t: 0.1 * np.cos(2 * math.pi * F0 * t) + 0.05 * np.cos(4 * math.pi * F0 * t))
+    assert abs(wave.phasor(t, y, F0, t[-1], 4, harmonic=2)) == pytest.approx(0.05, rel=2e-3)
+
+
+def test_window_outside_fails():
+    t, y = sampled(lambda t: np.cos(2 * math.pi * F0 * t), cycles=2)
+    with pytest.raises(wave.BadWave):
+        wave.phasor(t, y, F0, t[-1], 4)
+
+
+def test_steps_found_in_order():
+    t = np.linspace(0, 30e-9, 3001)
+    level = np.where(t < 10e-9, 0.1, np.where(t < 20e-9, 0.2, 0.4))
+    found = wave.steps(t, level, 5e-9)
+    assert [step[2] for step in found] == [0.1, 0.2, 0.4]
+    assert found[1][0] == pytest.approx(10e-9, abs=2e-11)
+    assert found[1][1] == pytest.approx(20e-9, abs=2e-11)
+
+
+def test_power_units():
+    assert rf.dbm(rf.load_power(1.0, 50)) == pytest.approx(10.0, abs=1e-9)
+    assert rf.dbm(rf.available_power(0.632456)) == pytest.approx(0.0, abs=1e-4)
+    assert rf.pae_pct(10e-3, 1e-3, 30e-3) == pytest.approx(30.0)
+    with pytest.raises(rf.NoFigure):
+        rf.dbm(0.0)
+    with pytest.raises(rf.NoFigure):
+        rf.pae_pct(10e-3, 1e-3, 0.0)
+
+
+def test_backoff_interpolates_on_output():
+    pout = [0.0, 4.0, 7.0, 11.0, 13.0, 15.0]
+    pae = [2.0, 5.0, 12.0, 20.0, 30.0, 40.0]
+    assert rf.at_backoff(pout, pae) == pytest.approx(16.0)
+    assert rf.at_backoff(pout, pae, backoff_db=2.0) == pytest.approx(30.0)
+
+
+def test_backoff_out_of_sweep_fails():
+    with pytest.raises(rf.NoFigure):
+        rf.at_backoff([12.0, 13.0, 15.0], [20.0, 30.0, 40.0])
+    with pytest.raises(rf.NoFigure):
+        rf.at_backoff([15.0], [40.0])
+
+
+def test_turn_on_either_order():
+    drive = [-20.0, -15.0, -10.0, -5.0, 0.0]
+    main = [10.0, 12.0, 20.0, 30.0, 35.0]
+    peak = [0.0, 0.1, 0.5, 3.0, 20.0]
+    assert rf.turn_on(drive, peak, main) == pytest.approx(-10 + 5 * (0.05 - 0.025) / (0.1 - 0.025))
+    assert rf.turn_on(drive, [0.0, 0.0, 0.0, 0.5, 20.0], main) == pytest.approx(-5 + 5 * (0.05 - 1 / 60) / (20 / 35 - 1 / 60))
+    with pytest.raises(rf.NoFigure):
+        rf.turn_on(drive, [1.0, 1.0, 1.0, 3.0, 20.0], main)
+
+
+def test_mu_known_networks():
+    attenuator = rf.mu([0], [0.5], [0.5], [0])
+    assert attenuator[0] == pytest.approx(4.0)
+    unilateral = rf.mu([0.2], [0], [3.0], [0.5])
+    assert unilateral[0] == pytest.approx(0.96 / 0.48)
+    swapped = rf.mu([0.5], [0], [3.0], [0.2])
+    assert swapped[0] == pytest.approx(0.75 / 0.15)
+
+
+def test_mu_below_one_for_gain_with_feedback():
+    assert rf.mu([0.9], [0.3], [4.0], [0.9])[0] < 1
+
+
+def test_least_either_order():
+    assert rf.least([3.0, 1.0, 2.0], ["a", "b", "c"]) == (1.0, "b")
+    assert rf.least([1.0, 3.0, 2.0], ["a", "b", "c"]) == (1.0, "a")
+    with pytest.raises(rf.NoFigure):
+        rf.least([1.0, float("nan")], ["a", "b"])
+
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n")
+    columns = wave.read_wrdata(good, need=["v(a)"])
+    assert list(columns["v(b)"]) == [2.0, 4.0]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " v(a) time\n 0 1\n 1 2\n",
+    " time v(a)\n 0 1\n 1e-9 x\n",
+    " time v(a)\n 0 1\n 1e-9\n",
+    " time v(a)\n 0 1\n",
+    " time v(a)\n 1e-9 1\n 0 2\n",
+])
+def test_read_wrdata_garbled(tmp_path, text):
+    bad = tmp_path / "bad.txt"
+    bad.write_text(text)
+    with pytest.raises(wave.BadWave):
+        wave.read_wrdata(bad)
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(wave.BadWave):
+        wave.read_wrdata(tmp_path / "none.txt")
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(a)\n 0 1\n 1e-9 3\n")
+    with pytest.raises(wave.BadWave):
+        wave.read_wrdata(good, need=["v(b)"])
+
+
+def clock_wave(period=250e-9, cycles=50, points=40):
+    t = np.arange(cycles * points + 1) * period / points
+    clock = np.where((t % period) < period / 2, 1.8, 0.0)
+    return t, clock
+
+
+def test_cycles_to_counts_edges():
+    from meas import edges
+    t, clock = clock_wave()
+    start = np.where(t > 320e-9, 1.8, 0.0)
+    done = np.where(t > 320e-9 + 36 * 250e-9 + 5e-9, 1.8, 0.0)
+    assert edges.cycles_to(t, clock, start, done, 0.9) == 36
+    late = np.where(t > 320e-9 + 39 * 250e-9 + 5e-9, 1.8, 0.0)
+    assert edges.cycles_to(t, clock, start, late, 0.9) == 39
+
+
+def test_cycles_to_needs_both_edges():
+    from meas import edges
+    t, clock = clock_wave()
+    start = np.where(t > 320e-9, 1.8, 0.0)
+    with pytest.raises(wave.BadWave):
+        edges.cycles_to(t, clock, start, np.zeros_like(t), 0.9)
+    with pytest.raises(wave.BadWave):
+        edges.cycles_to(t, clock, np.zeros_like(t), start, 0.9)
+
+
+def test_falling_edges_not_counted():
+    from meas import edges
+    t = np.linspace(0, 1, 1001)
+    y = np.where((t > 0.2) & (t < 0.6), 1.0, 0.0)
+    assert list(np.round(edges.rising(t, y, 0.5), 3)) == [0.2]
