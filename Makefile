@@ -8,6 +8,13 @@ all: cosim system
 
 cosim: $(COSIM)
 
+# vlnggen names the library after its first .v argument and writes it in the current folder
+$(COSIM): rtl/cal_sar_cosim.v rtl/cal_sar.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module cal_sar_cosim ../../rtl/cal_sar_cosim.v ../../rtl/cal_sar.sv
+	test -f $@
+
 system: cosim
 	signoff sim signoff/dpa915.toml system --corner tt
 

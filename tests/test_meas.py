@@ -162,3 +162,48 @@ def test_falling_edges_not_counted():
     t = np.linspace(0, 1, 1001)
     y = np.where((t > 0.2) & (t < 0.6), 1.0, 0.0)
     assert list(np.round(edges.rising(t, y, 0.5), 3)) == [0.2]
+
+
+def test_system_figures_known_wave():
+    from meas import system
+    period = 250e-9
+    t = np.arange(0, 12e-6, 1 / (64 * F0))
+    clock = np.where((t % period) < period / 2, 0.0, 1.8)
+    reset = np.where(t > 0.5e-6, 1.8, 0.0)
+    done = np.where(t > 0.5e-6 + 36 * period - 10e-9, 1.8, 0.0)
+    source = 1.2 * np.sin(2 * math.pi * F0 * t)
+    columns = {
+        "time": t, "v(clk)": clock, "v(rst_n)": reset, "v(cal_done)": done,
+        "v(rf_out)": 5.0 * np.sin(2 * math.pi * F0 * t),
+        "v(rf_source)": source, "v(rf_in)": source / 2,
+        "i(vsupply)": np.full_like(t, -0.05), "v(vdd)": np.full_like(t, 1.8),
+    }
+    found = system.figures(columns, 1.8)
+    assert found["cal_cycles"] == 36
+    assert found["pout_dbm"] == pytest.approx(10 * math.log10(0.25 / 1e-3), abs=0.01)
+    assert found["pin_dbm"] == pytest.approx(10 * math.log10(0.6 ** 2 / 100 / 1e-3), abs=0.01)
+    assert found["idd_ma"] == pytest.approx(50.0)
+    assert found["pae_pct"] == pytest.approx(100 * (0.25 - 0.0036) / 0.09, rel=5e-3)
+
+
+SPARAMETER_HEADER = " frequency real(s_1_1) imag(s_1_1) real(s_1_2) imag(s_1_2) real(s_2_1) imag(s_2_1) real(s_2_2) imag(s_2_2)\n"
+
+
+def test_sparameters_read_and_judged(tmp_path):
+    from meas import stability
+    path = tmp_path / "sparameters.txt"
+    path.write_text(SPARAMETER_HEADER + " 1e9 0 0 0.5 0 0.5 0 0 0\n 2e9 0.2 0 0 0 3 0 0.5 0\n")
+    frequency, s = stability.read_sparameters(path)
+    factor = rf.mu(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
+    assert rf.least(factor, frequency) == (pytest.approx(2.0), 2e9)
+
+
+@pytest.mark.parametrize("text", ["", " frequency real(s_1_1)\n 1e9 0\n", SPARAMETER_HEADER + " 1e9 0 0 0\n", SPARAMETER_HEADER + " 1e9 a 0 0 0 0 0 0 0\n"])
+def test_sparameters_garbled(tmp_path, text):
+    from meas import stability
+    path = tmp_path / "sparameters.txt"
+    path.write_text(text)
+    with pytest.raises(wave.BadWave):
+        stability.read_sparameters(path)
+    with pytest.raises(wave.BadWave):
+        stability.read_sparameters(tmp_path / "none.txt")

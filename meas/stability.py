@@ -1,0 +1,112 @@
+"""Stability bench: calibrate from reset, freeze the code, then two-port S-parameters and mu."""
+import os
+import sys
+
+import numpy as np
+
+from . import ngspice, rf, wave
+
+SOURCES = """
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+iref 0 iref 10u
+"""
+
+CALIBRATE = """* stability bench, calibration
+.include {header}
+.include {netlist}
+{top}
+.param vdd={vdd}
+{sources}
+vclock clock_source 0 pulse(0 {vdd} 100n 2n 2n 123n 250n)
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
+rreset reset_source rst_n 50
+rsource rf_in 0 50
+rload rf_out 0 50
+xdut rf_in rf_out vdd 0 iref clk rst_n cal_done dpa915
+.control
+set num_threads=1
+save v(cal_done) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
+tran 1n 10.5u
+let code = 0
+let weight = 32
+foreach bit xdut.d5 xdut.d4 xdut.d3 xdut.d2 xdut.d1 xdut.d0
+  if v($bit)[length(time) - 1] > {vdd} / 2
+    let code = code + weight
+  end
+  let weight = weight / 2
+end
+echo "code = $&code"
+echo "cal_done_v = $&v(cal_done)[length(time) - 1]"
+.endc
+.end
+"""
+
+SPARAMETERS = """* stability bench, s-parameters at the calibrated bias
+.include {header}
+.include {netlist}
+{top}
+.param vdd={vdd}
+{sources}
+rclock clk 0 50
+rreset vdd rst_n 50
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+xdut rf_in rf_out vdd 0 iref clk vdd cal_done cmp {bits} vdd dpa915_core
+.control
+set num_threads=1
+sp dec 200 50meg 5g
+set wr_singlescale
+set wr_vecnames
+wrdata sparameters.txt real(s_1_1) imag(s_1_1) real(s_1_2) imag(s_1_2) real(s_2_1) imag(s_2_1) real(s_2_2) imag(s_2_2)
+.endc
+.end
+"""
+
+
+def read_sparameters(path):
+    try:
+        text = open(path).read().split("\n")
+    except OSError as error:
+        raise wave.BadWave(f"{path}: {error.strerror}")
+    names = text[0].split()
+    if not names or names[0] != "frequency":
+        raise wave.BadWave(f"{path}: no header line starting with frequency")
+    try:
+        rows = [[float(word) for word in line.split()] for line in text[1:] if line.strip()]
+    except ValueError:
+        raise wave.BadWave(f"{path}: a value is not a number")
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise wave.BadWave(f"{path}: rows do not match the header")
+    data = np.array(rows)
+    columns = {name.lower(): data[:, index] for index, name in enumerate(names)}
+    parameters = {}
+    for key in ("s_1_1", "s_1_2", "s_2_1", "s_2_2"):
+        try:
+            parameters[key] = columns[f"real({key})"] + 1j * columns[f"imag({key})"]
+        except KeyError:
+            raise wave.BadWave(f"{path}: no column for {key}")
+    return columns["frequency"], parameters
+
+
+def main():
+    root, folder, vdd = os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
+    shared = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd,
+                  top=ngspice.project_file("spice/dpa915.sp", root), sources=SOURCES.replace("{vdd}", vdd))
+    log = ngspice.run(CALIBRATE.format(**shared), folder, "calibrate")
+    code = int(ngspice.value(log, "code"))
+    if ngspice.value(log, "cal_done_v") < float(vdd) / 2:
+        raise ngspice.SimulationFailed("calibration did not finish, so there is no calibrated bias to judge")
+    bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5, -1, -1))
+    ngspice.run(SPARAMETERS.format(bits=bits, **shared), folder, "sparameters")
+    frequency, s = read_sparameters(os.path.join(folder, "sparameters.txt"))
+    factor = rf.mu(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
+    worst, where = rf.least(factor, frequency)
+    print(f"code = {code}")
+    print(f"mu_min = {worst:.6g}")
+    print(f"mu_min_frequency_ghz = {where / 1e9:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
