@@ -2,7 +2,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 
-.PHONY: all cosim system test unit signoff pending clean
+.PHONY: all cosim system logic reset test unit signoff pending clean
+LOGIC_OUT ?= build/logic
 
 all: cosim system
 
@@ -17,6 +18,16 @@ $(COSIM): rtl/cal_sar_cosim.v rtl/cal_sar.sv
 
 system: cosim
 	signoff sim signoff/dpa915.toml system --corner tt
+
+logic:
+	mkdir -p $(LOGIC_OUT)
+	iverilog -g2012 -o $(LOGIC_OUT)/cal_sar_tb.vvp rtl/cal_sar.sv tb/cal_sar_tb.sv
+	vvp -n $(LOGIC_OUT)/cal_sar_tb.vvp
+
+reset:
+	mkdir -p $(LOGIC_OUT)
+	iverilog -g2012 -o $(LOGIC_OUT)/cal_sar_reset_tb.vvp rtl/cal_sar.sv tb/cal_sar_reset_tb.sv
+	vvp -n $(LOGIC_OUT)/cal_sar_reset_tb.vvp
 
 unit:
 	$(PYTHON) -m pytest -q tests

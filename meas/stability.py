@@ -29,16 +29,11 @@ xdut rf_in rf_out vdd 0 iref clk rst_n cal_done dpa915
 set num_threads=1
 save v(cal_done) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 tran 1n 10.5u
-let code = 0
-let weight = 32
-foreach bit xdut.d5 xdut.d4 xdut.d3 xdut.d2 xdut.d1 xdut.d0
-  if v($bit)[length(time) - 1] > {vdd} / 2
-    let code = code + weight
-  end
-  let weight = weight / 2
-end
-echo "code = $&code"
-echo "cal_done_v = $&v(cal_done)[length(time) - 1]"
+let last = length(time) - 1
+let half = {vdd} / 2
+let code = 32 * (v(xdut.d5)[last] gt half) + 16 * (v(xdut.d4)[last] gt half) + 8 * (v(xdut.d3)[last] gt half) + 4 * (v(xdut.d2)[last] gt half) + 2 * (v(xdut.d1)[last] gt half) + (v(xdut.d0)[last] gt half)
+let cal_done_v = v(cal_done)[last]
+print code cal_done_v
 .endc
 .end
 """

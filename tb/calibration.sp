@@ -1,6 +1,5 @@
 dpa915 calibration bench: bias loop from reset with both gate bias networks, rf off
-.include $ROOT/work/bias/standins.sp
-.param rb_length=7.46
+.include $ROOT/spice/dpa915.sp
 
 * the loop runs twice: at the 4 MHz clock, then at a 500 kHz clock that lets every
 * code settle fully, so each compare of the first pass has its settled value
@@ -18,45 +17,10 @@ rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 3.225u 0 3.227u {vdd} 15.6u {vdd} 15.602u 0 19.1u 0 19.102u {vdd})
 rreset reset_source rst_n 50
 
-* bias loop
-xdac iref c5 c4 c3 c2 c1 c0 vb_main idrv vbn vdd 0 bias_dac
-xcore vb_main vb_peak 0 bias_core
-xreplica vb_main vbn sense target vdd 0 replica
-xcomparator clk target sense cmp vdd 0 comparator
-
-* gate bias networks of both cells, rf off
-xmain g_main gb_main vb_main d_main vdd 0 main_cell
-xpeak g_peak vb_peak d_peak vdd 0 peak_cell
-xshunt g_main gb_main coil l=10n
-xfeedmain vdd d_main coil l=13n
-xfeedpeak vdd d_peak coil l=13n
-
-* driver on idrv, enabled by cal_done, rf source off behind 50 ohm, splitter as 50 ohm
-xdriver rf_in driver_out cal_done idrv vdd 0 driver
+* rf source off behind 50 ohm, 50 ohm load; the whole ip keeps both gate bias networks on vb_main
 rsource rf_in 0 50
-rsplitter driver_out 0 50
-
-* wire loads as at the top level
-cw_vbm vb_main 0 30f
-cw_sense sense 0 10f
-cw_target target 0 10f
-
-* code buffers
-xbuf5 d5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
-xbuf4 d4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_2
-xbuf3 d3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
-xbuf2 d2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
-xbuf1 d1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
-xbuf0 d0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
-xbufdone ddone 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_4
-
-* calibration logic
-ain [rst_n clk cmp] [rst_n_d clk_d cmp_d] logic_in
-acal [rst_n_d clk_d cmp_d] [d5_d d4_d d3_d d2_d d1_d d0_d done_d] cal_sar
-aout [d5_d d4_d d3_d d2_d d1_d d0_d done_d] [d5 d4 d3 d2 d1 d0 ddone] logic_out
-.model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-.model cal_sar d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=400p
+xdut rf_in rf_out vdd 0 iref clk rst_n cal_done dpa915
+rload rf_out 0 50
 
 .csparam supply_volts={vdd}
 .csparam t_first={t_first}
@@ -67,14 +31,14 @@ aout [d5_d d4_d d3_d d2_d d1_d d0_d done_d] [d5 d4 d3 d2 d1 d0 ddone] logic_out
 
 .control
 set num_threads=1
-save v(vb_main) v(clk) v(rst_n) v(cal_done) v(cmp) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(gb_main) v(g_peak)
-save @r.xreplica.xsense.rbody[i]
+save v(xdut.xcore.vb_main) v(clk) v(rst_n) v(cal_done) v(xdut.cmp) v(xdut.xcore.c5) v(xdut.xcore.c4) v(xdut.xcore.c3) v(xdut.xcore.c2) v(xdut.xcore.c1) v(xdut.xcore.c0)
+save @r.xdut.xcore.xreplica.xsense.rbody[i]
 tran 1n $&t_end 0 10n
 let half = supply_volts/2
 
 * replica current from the sense resistor's own body current, no source in the path
-meas tran replica_reset avg @r.xreplica.xsense.rbody[i] from=2.7u to=3.2u
-meas tran replica_trimmed avg @r.xreplica.xsense.rbody[i] from=$&t_window to=$&t_window_end
+meas tran replica_reset avg @r.xdut.xcore.xreplica.xsense.rbody[i] from=2.7u to=3.2u
+meas tran replica_trimmed avg @r.xdut.xcore.xreplica.xsense.rbody[i] from=$&t_window to=$&t_window_end
 let untrimmed_error_pct = (replica_reset/40e-6 - 1)*100
 
 * first pass: clock cycles to cal_done; the trimmed figure holds only if cal_done
@@ -95,12 +59,12 @@ else
 end
 
 * final code at the buffer outputs
-meas tran code5 find v(c5) at=$&t_window_end
-meas tran code4 find v(c4) at=$&t_window_end
-meas tran code3 find v(c3) at=$&t_window_end
-meas tran code2 find v(c2) at=$&t_window_end
-meas tran code1 find v(c1) at=$&t_window_end
-meas tran code0 find v(c0) at=$&t_window_end
+meas tran code5 find v(xdut.xcore.c5) at=$&t_window_end
+meas tran code4 find v(xdut.xcore.c4) at=$&t_window_end
+meas tran code3 find v(xdut.xcore.c3) at=$&t_window_end
+meas tran code2 find v(xdut.xcore.c2) at=$&t_window_end
+meas tran code1 find v(xdut.xcore.c1) at=$&t_window_end
+meas tran code0 find v(xdut.xcore.c0) at=$&t_window_end
 let final_code = 32*(code5 gt half) + 16*(code4 gt half) + 8*(code3 gt half) + 4*(code2 gt half) + 2*(code1 gt half) + (code0 gt half)
 
 * compare edges: 7, 11 .. 27 for the bits, 31 and 35 for the bracket check
@@ -116,20 +80,20 @@ while index lt 8
   let slow_edge = 0
   meas tran fast_edge when v(clk)=$&half rise=$&edge td=$&t_first
   meas tran slow_edge when v(clk)=$&half rise=$&edge td=$&t_second
-  meas tran fast_vb find v(vb_main) at=$&fast_edge
-  meas tran slow_vb find v(vb_main) at=$&slow_edge
-  meas tran fast_c5 find v(c5) at=$&fast_edge
-  meas tran fast_c4 find v(c4) at=$&fast_edge
-  meas tran fast_c3 find v(c3) at=$&fast_edge
-  meas tran fast_c2 find v(c2) at=$&fast_edge
-  meas tran fast_c1 find v(c1) at=$&fast_edge
-  meas tran fast_c0 find v(c0) at=$&fast_edge
-  meas tran slow_c5 find v(c5) at=$&slow_edge
-  meas tran slow_c4 find v(c4) at=$&slow_edge
-  meas tran slow_c3 find v(c3) at=$&slow_edge
-  meas tran slow_c2 find v(c2) at=$&slow_edge
-  meas tran slow_c1 find v(c1) at=$&slow_edge
-  meas tran slow_c0 find v(c0) at=$&slow_edge
+  meas tran fast_vb find v(xdut.xcore.vb_main) at=$&fast_edge
+  meas tran slow_vb find v(xdut.xcore.vb_main) at=$&slow_edge
+  meas tran fast_c5 find v(xdut.xcore.c5) at=$&fast_edge
+  meas tran fast_c4 find v(xdut.xcore.c4) at=$&fast_edge
+  meas tran fast_c3 find v(xdut.xcore.c3) at=$&fast_edge
+  meas tran fast_c2 find v(xdut.xcore.c2) at=$&fast_edge
+  meas tran fast_c1 find v(xdut.xcore.c1) at=$&fast_edge
+  meas tran fast_c0 find v(xdut.xcore.c0) at=$&fast_edge
+  meas tran slow_c5 find v(xdut.xcore.c5) at=$&slow_edge
+  meas tran slow_c4 find v(xdut.xcore.c4) at=$&slow_edge
+  meas tran slow_c3 find v(xdut.xcore.c3) at=$&slow_edge
+  meas tran slow_c2 find v(xdut.xcore.c2) at=$&slow_edge
+  meas tran slow_c1 find v(xdut.xcore.c1) at=$&slow_edge
+  meas tran slow_c0 find v(xdut.xcore.c0) at=$&slow_edge
   let vb_fast[index] = fast_vb
   let vb_slow[index] = slow_vb
   let code_fast[index] = 32*(fast_c5 gt half) + 16*(fast_c4 gt half) + 8*(fast_c3 gt half) + 4*(fast_c2 gt half) + 2*(fast_c1 gt half) + (fast_c0 gt half)

@@ -2,7 +2,7 @@ dpa915 system bench: start-up calibration with rf off, then full drive
 .include $ROOT/spice/dpa915.sp
 
 .param f0=915e6 pav_dbm=0 emf={0.632456*pow(10, pav_dbm/20)}
-.param t_reset=0.5u t_rf=10.6u t_end=10.75u
+.param t_reset=0.5u t_hold=10.1u t_rf=10.6u t_end=10.75u t_max=25p
 
 * supply through 0.2 ohm
 vsupply supply 0 {vdd}
@@ -23,10 +23,22 @@ rsource rf_source rf_in 50
 xdut rf_in rf_out vdd 0 iref clk rst_n cal_done dpa915
 rload rf_out 0 50
 
+.csparam t_hold={t_hold}
+.csparam t_rf={t_rf}
+.csparam t_end={t_end}
+.csparam t_max={t_max}
+
 .control
 set num_threads=1
 save v(rf_out) v(rf_in) v(rf_source) v(vdd) i(vsupply) v(clk) v(rst_n) v(cal_done) v(amplitude)
-tran 20p 10.75u 0 
+save @r.xdut.xcore.xreplica.xsense.rbody[i]
+tran 20p $&t_end 0 $&t_max
+
+* replica current from the sense resistor's body current, after cal_done and before rf
+meas tran replica_trimmed avg @r.xdut.xcore.xreplica.xsense.rbody[i] from=$&t_hold to=$&t_rf
+let replica_error_pct = (replica_trimmed/40e-6 - 1)*100
+print replica_error_pct
+
 set wr_singlescale
 set wr_vecnames
 wrdata system.txt v(rf_out) v(rf_in) v(rf_source) v(vdd) i(vsupply) v(clk) v(rst_n) v(cal_done) v(amplitude)

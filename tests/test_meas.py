@@ -207,3 +207,95 @@ def test_sparameters_garbled(tmp_path, text):
         stability.read_sparameters(path)
     with pytest.raises(wave.BadWave):
         stability.read_sparameters(tmp_path / "none.txt")
+
+
+def staircase(swap_cells=False):
+    """Sweep columns with known figures: four drive steps after an rf-off stretch."""
+    from meas import sweep
+    per_cycle, step_cycles = 64, 20
+    drive = [-12.0, -6.0, -3.0, 0.0]
+    pout = [2.0, 8.0, 11.0, 14.0]
+    idd = [0.02, 0.03, 0.045, 0.06]
+    main_idc = [0.010, 0.020, 0.030, 0.040]
+    peak_idc = [0.0, 0.0005, 0.005, 0.020]
+    main_swing = [2.0, 3.0, 3.3, 3.6]
+    t = (np.arange(5 * step_cycles * per_cycle) + 0.5) / (per_cycle * F0)
+    step = np.floor(t * F0 / step_cycles).astype(int) - 1
+    on = step >= 0
+    k = np.clip(step, 0, 3)
+    wt = 2 * math.pi * F0 * t
+    pick = lambda values: np.where(on, np.asarray(values)[k], 0.0)
+    emf = pick([math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)) for level in drive])
+    columns = {
+        "time": t,
+        "v(amplitude)": emf,
+        "v(rf_source)": emf * np.cos(wt),
+        "v(rf_in)": emf / 2 * np.cos(wt),
+        "v(rf_out)": pick([math.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10)) for level in pout]) * np.cos(wt),
+        "i(vsupply)": -pick(idd),
+        "v(vdd)": np.full_like(t, 1.8),
+    }
+    cells = {
+        "main": dict(idc=pick(main_idc), iout=0.05 * np.cos(wt), vdrain=1.8 - pick(main_swing) * np.cos(wt),
+                     vds_lower=1.0 + 1.4 * np.cos(wt), vds_upper=2.0 + 2.1 * np.cos(wt),
+                     vgs_upper=1.0 + 0.3 * np.cos(wt), pwell=-0.5 + 0.2 * np.cos(wt)),
+        "peak": dict(idc=pick(peak_idc), iout=0.04 * np.cos(wt - math.pi / 2), vdrain=1.8 - 1.5 * np.cos(wt),
+                     vds_lower=0.8 + 1.0 * np.cos(wt), vds_upper=1.5 + 1.8 * np.cos(wt),
+                     vgs_upper=0.9 + 0.2 * np.cos(wt), pwell=-0.4 + 0.3 * np.cos(wt)),
+    }
+    if swap_cells:
+        for name in ("vds_lower", "vds_upper", "pwell"):
+            cells["main"][name], cells["peak"][name] = cells["peak"][name], cells["main"][name]
+    for cell, values in cells.items():
+        for name, value in values.items():
+            columns[f"{cell}_{name}"] = value
+    columns["mim_drain"] = 3.0 * np.cos(wt)
+    columns["mim_coupling"] = -4.5 * np.cos(wt)
+    assert all(name.lower() in columns for name in sweep.NEED)
+    return columns, idd, pout, drive
+
+
+def test_sweep_known_staircase():
+    from meas import sweep
+    columns, idd, pout, drive = staircase()
+    found, levels, rows = sweep.figures(columns)
+    assert levels == pytest.approx(drive, abs=1e-6)
+    pin = [1e-3 * 10 ** (level / 10) for level in drive]
+    pae = [100 * (1e-3 * 10 ** (p / 10) - q) / (i * 1.8) for p, q, i in zip(pout, pin, idd)]
+    assert found["psat_dbm"] == pytest.approx(14.0, abs=0.01)
+    assert found["idd_sat_ma"] == pytest.approx(60.0, rel=1e-3)
+    assert found["pae_peak_pct"] == pytest.approx(max(pae), rel=2e-3)
+    assert found["pae_backoff_pct"] == pytest.approx(pae[1], rel=2e-3)
+    assert found["vds_peak_v"] == pytest.approx(4.1, abs=0.01)
+    assert found["main_lower_vds_peak_v"] == pytest.approx(2.4, abs=0.01)
+    assert found["main_upper_vgs_on_min_v"] == pytest.approx(1.0 + 0.3 * math.cos(0.2 * math.pi), abs=0.01)
+    assert found["pwell_forward_v"] == pytest.approx(-0.1, abs=0.01)
+    assert found["mim_peak_v"] == pytest.approx(4.5, abs=0.01)
+    assert found["phase_backoff_deg"] == pytest.approx(-90.0, abs=0.5)
+    assert found["peak_share_backoff_pct"] == pytest.approx(2.5, abs=0.05)
+    assert found["peak_on_dbm"] == pytest.approx(-6 + 3 * 2.5 / (100 * 5 / 30 - 2.5), abs=0.01)
+    assert found["main_flatness_db"] == pytest.approx(20 * math.log10(3.6 / 3.0), abs=0.01)
+    assert found["main_drain_dc_v"] == pytest.approx(1.8, abs=0.01)
+
+
+def test_sweep_worst_in_both_orders():
+    from meas import sweep
+    found = sweep.figures(staircase(swap_cells=True)[0])[0]
+    assert found["vds_peak_v"] == pytest.approx(4.1, abs=0.01)
+    assert found["peak_lower_vds_peak_v"] == pytest.approx(2.4, abs=0.01)
+    assert found["pwell_forward_v"] == pytest.approx(-0.1, abs=0.01)
+
+
+def test_sweep_needs_steps_and_capacitors(tmp_path):
+    from meas import sweep
+    columns = staircase()[0]
+    flat = dict(columns, **{"v(amplitude)": np.full_like(columns["time"], 0.2)})
+    with pytest.raises(wave.BadWave):
+        sweep.figures(flat)
+    bare = {name: value for name, value in columns.items() if not name.startswith("mim_")}
+    with pytest.raises(wave.BadWave):
+        sweep.figures(bare)
+    path = tmp_path / "sweep.txt"
+    path.write_text("time v(rf_out)\n0 1\n1e-9 2\n")
+    with pytest.raises(wave.BadWave):
+        wave.read_wrdata(str(path), sweep.NEED)
