@@ -1,5 +1,6 @@
 """Stability bench: calibrate from reset, freeze the code, then two-port S-parameters and mu."""
 import os
+import re
 import sys
 
 import numpy as np
@@ -60,6 +61,20 @@ wrdata sparameters.txt real(s_1_1) imag(s_1_1) real(s_1_2) imag(s_1_2) real(s_2_
 """
 
 
+def standard_cells(netlist):
+    """Subcircuits of the kit's standard cells that a netlist instantiates, from the kit's own SPICE."""
+    names = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", netlist)))
+    path = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    library = open(path).read()
+    found = []
+    for name in names:
+        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", library)
+        if not match:
+            raise ngspice.SimulationFailed(f"no subcircuit {name} in {path}")
+        found.append(match.group(0))
+    return "\n".join(found)
+
+
 def read_sparameters(path):
     try:
         text = open(path).read().split("\n")
@@ -87,8 +102,9 @@ def read_sparameters(path):
 
 def main():
     root, folder, vdd = os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
+    top = ngspice.project_file("spice/dpa915.sp", root)
     shared = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd,
-                  top=ngspice.project_file("spice/dpa915.sp", root), sources=SOURCES.replace("{vdd}", vdd))
+                  top=top + "\n" + standard_cells(top), sources=SOURCES.replace("{vdd}", vdd))
     log = ngspice.run(CALIBRATE.format(**shared), folder, "calibrate")
     code = int(ngspice.value(log, "code"))
     if ngspice.value(log, "cal_done_v") < float(vdd) / 2:

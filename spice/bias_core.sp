@@ -1,9 +1,8 @@
 * bias core
 .subckt bias_core vb_main vb_peak vss
 
-* diode, 16 main-cell fingers: four times the replica at four times its current
-* so the gate bias networks see 1/gm near 450 ohm
-xdiode vb_main vb_main vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* diode, 40 main-cell fingers: four replicas wide for the dac's 160 ua
+xdiode vb_main vb_main vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 
 * rf bypass, 5 pF
 xbypass vb_main vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1

@@ -1,27 +1,33 @@
 * main class-e cell
 .subckt main_cell g gb vb d vdd vss
 
-* switch stack, 400 fingers of 5 um each
-xlower middle g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=400 ad=290 as=291.45 pd=2116 ps=2126.58
-xupper d upper_gate middle middle sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=0.5 nf=400 ad=290 as=291.45 pd=2116 ps=2126.58
+* switch stack, 640 fingers of 5 um each
+* 3.2 mm a device: two in series near 8 ohm on, 15 dbm into 40 ohm at 1.8 v
+xlower middle g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=640 ad=464 as=465.45 pd=3385.6 ps=3396.18
+xupper d upper_gate middle middle sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=640 ad=464 as=465.45 pd=3385.6 ps=3396.18
 
 * isolated p-well of the upper switch
-xwell middle deep_well sky130_fd_pr__model__parasitic__diode_pw2dn area=4800 perim=280
-xdeep vss deep_well sky130_fd_pr__model__parasitic__diode_ps2dn area=6300 perim=320
+* The p-well to deep n-well junction (the kit's pw2dn) is left out. In the whole IP it made every
+* transient about a hundred times slower, and the sweep reads the p-well's forward voltage instead.
+* deep n-well 10240 um2 to the substrate, 200 kohm so that it can float up with the p-well
+xdeep vss deep_well sky130_fd_pr__model__parasitic__diode_ps2dn area=10240 perim=512
 xdeepres vdd deep_well vss sky130_fd_pr__res_high_po w=0.69 l=420
 
-* upper gate at vdd, coupled to the drain
+* upper gate at vdd through 20 kohm, coupled to the drain
+* 0.5 pf against 30 pf holds the coupling near 0.05. The drain peaks below 4.5 v at 2.0 v,
+* so the upper device can take most of it, and its overdrive while conducting stays near 1.3 v.
 xupperres vdd upper_gate vss sky130_fd_pr__res_high_po w=0.69 l=42
 xcoupling d upper_gate sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xgatecap upper_gate vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xgatecap upper_gate vss sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
 
-* class-e shunt, the rest of c1 after the stack
-xshunt d vdd sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* class-e shunt to vdd, 2.4 pf of the 3.5 pf c1
+* referenced to vdd so that it sees the drain swing less the supply
+xshunt d vdd sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6
 
-* gate bias
+* gate bias, 2.2 kohm into 27 pf
 xbiasres vb gb vss sky130_fd_pr__res_high_po w=2 l=12.3
 xbiascap gb vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58 m=4
 
-* local supply bypass
+* local supply bypass, 10 pf
 xsupplycap vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
 .ends main_cell

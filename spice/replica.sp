@@ -1,9 +1,9 @@
 * replica
 .subckt replica vb_main vbn sense target vdd vss
 
-* 1:64 copy of the main stack, four 5 um fingers a device
-xlower middle vb_main vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xupper sense upper_gate middle middle sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 1:64 copy of the main stack, ten of its 640 fingers of 5 um
+xlower middle vb_main vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xupper sense upper_gate middle middle sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 * upper gate to vdd through 10 kohm, no dc current
 xgate vdd upper_gate vss sky130_fd_pr__res_high_po w=0.69 l=20 m=1
 

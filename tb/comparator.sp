@@ -1,7 +1,5 @@
 comparator bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/comparator.sp
-.param vdd=1.8
+.include $ROOT/spice/comparator.sp
 
 * supply and clock
 vsupply supply 0 {vdd}
@@ -9,93 +7,125 @@ rsupply supply vdd 0.2
 vclock clocksource 0 pulse(0 {vdd} 100n 2n 2n 123n 250n)
 rclock clocksource clk 50
 
-* inputs through the sense resistors' impedance
-* cycle k's difference is applied at k x 250 ns and decided at the rising edge 100 ns later
-vcommonp commonp 0 {vdd-0.4}
-vdifference differencep commonp pwl
-+ 0 -50m 250n -50m 251n 1m 500n 1m 501n -1m 750n -1m 751n 50m 1000n 50m 1001n -1m
-+ 1250n -1m 1251n -50m 1500n -50m 1501n 1m 1750n 1m 1751n -0.5m 2000n -0.5m 2001n 0.5m
-+ 2250n 0.5m 2251n -1m 2500n -1m 2501n -6m 2750n -6m 2751n -5.75m 3000n -5.75m 3001n -5.5m
-+ 3250n -5.5m 3251n -5.25m 3500n -5.25m 3501n -5m 3750n -5m 3751n -4.75m 4000n -4.75m 4001n -4.5m
-+ 4250n -4.5m 4251n -4.25m 4500n -4.25m 4501n -4m 4750n -4m 4751n -3.75m 5000n -3.75m 5001n -3.5m
-+ 5250n -3.5m 5251n -3.25m 5500n -3.25m 5501n -3m 5750n -3m 5751n -2.75m 6000n -2.75m 6001n -2.5m
-+ 6250n -2.5m 6251n -2.25m 6500n -2.25m 6501n -2m 6750n -2m 6751n -1.75m 7000n -1.75m 7001n -1.5m
-+ 7250n -1.5m 7251n -1.25m 7500n -1.25m 7501n -1m 7750n -1m 7751n -0.75m 8000n -0.75m 8001n -0.5m
-+ 8250n -0.5m 8251n -0.25m 8500n -0.25m 8501n 0m 8750n 0m 8751n 0.25m 9000n 0.25m 9001n 0.5m
-+ 9250n 0.5m 9251n 0.75m 9500n 0.75m 9501n 1m 9750n 1m 9751n 1.25m 10000n 1.25m 10001n 1.5m
-+ 10250n 1.5m 10251n 1.75m 10500n 1.75m 10501n 2m 10750n 2m 10751n 2.25m 11000n 2.25m 11001n 2.5m
-+ 11250n 2.5m 11251n 2.75m 11500n 2.75m 11501n 3m 11750n 3m 11751n 3.25m 12000n 3.25m 12001n 3.5m
-+ 12250n 3.5m 12251n 3.75m 12500n 3.75m 12501n 4m 12750n 4m 12751n 4.25m 13000n 4.25m 13001n 4.5m
-+ 13250n 4.5m 13251n 4.75m 13500n 4.75m 13501n 5m 13750n 5m 13751n 5.25m 14000n 5.25m 14001n 5.5m
-+ 14250n 5.5m 14251n 5.75m 14500n 5.75m 14501n 6m 14750n 6m 14751n 6m 15000n 6m 15001n 5.75m
-+ 15250n 5.75m 15251n 5.5m 15500n 5.5m 15501n 5.25m 15750n 5.25m 15751n 5m 16000n 5m 16001n 4.75m
-+ 16250n 4.75m 16251n 4.5m 16500n 4.5m 16501n 4.25m 16750n 4.25m 16751n 4m 17000n 4m 17001n 3.75m
-+ 17250n 3.75m 17251n 3.5m 17500n 3.5m 17501n 3.25m 17750n 3.25m 17751n 3m 18000n 3m 18001n 2.75m
-+ 18250n 2.75m 18251n 2.5m 18500n 2.5m 18501n 2.25m 18750n 2.25m 18751n 2m 19000n 2m 19001n 1.75m
-+ 19250n 1.75m 19251n 1.5m 19500n 1.5m 19501n 1.25m 19750n 1.25m 19751n 1m 20000n 1m 20001n 0.75m
-+ 20250n 0.75m 20251n 0.5m 20500n 0.5m 20501n 0.25m 20750n 0.25m 20751n 0m 21000n 0m 21001n -0.25m
-+ 21250n -0.25m 21251n -0.5m 21500n -0.5m 21501n -0.75m 21750n -0.75m 21751n -1m
-+ 22000n -1m 22001n -1.25m 22250n -1.25m 22251n -1.5m 22500n -1.5m 22501n -1.75m
-+ 22750n -1.75m 22751n -2m 23000n -2m 23001n -2.25m 23250n -2.25m 23251n -2.5m
-+ 23500n -2.5m 23501n -2.75m 23750n -2.75m 23751n -3m 24000n -3m 24001n -3.25m
-+ 24250n -3.25m 24251n -3.5m 24500n -3.5m 24501n -3.75m 24750n -3.75m 24751n -4m
-+ 25000n -4m 25001n -4.25m 25250n -4.25m 25251n -4.5m 25500n -4.5m 25501n -4.75m
-+ 25750n -4.75m 25751n -5m 26000n -5m 26001n -5.25m 26250n -5.25m 26251n -5.5m
-+ 26500n -5.5m 26501n -5.75m 26750n -5.75m 26751n -6m
-rinp differencep inp 10k
-vcommonn commonn 0 {vdd-0.4}
-rinn commonn inn 10k
+* sense nodes as in the replica, 10 kohm and 2 pF to vdd each
+* decision k is taken at the clock edge at 100 ns + k x 250 ns, its inputs change 10 ns after the edge before
+* first 21 decisions: +-1 mV alternating, after +-50 mV, +-0.5 mV, then +-1 mV at vdd-0.5 V and vdd-0.3 V
+* then a ramp from -6 mV to +6 mV in 0.25 mV steps at vdd-0.4 V for the trip point
+vdropp vdd sourcep pwl
++ 0n 0.3995 110n 0.3995 111n 0.4005 360n 0.4005 361n 0.3995 610n 0.3995 611n 0.4005 860n 0.4005
++ 861n 0.4005 1110n 0.4005 1111n 0.3995 1360n 0.3995 1361n 0.3995 1610n 0.3995 1611n 0.375
++ 1860n 0.375 1861n 0.4005 2110n 0.4005 2111n 0.425 2360n 0.425 2361n 0.3995 2610n 0.3995
++ 2611n 0.39975 2860n 0.39975 2861n 0.40025 3110n 0.40025 3111n 0.4995 3360n 0.4995 3361n 0.5005
++ 3610n 0.5005 3611n 0.5005 3860n 0.5005 3861n 0.4995 4110n 0.4995 4111n 0.2995 4360n 0.2995
++ 4361n 0.3005 4610n 0.3005 4611n 0.3005 4860n 0.3005 4861n 0.2995 5110n 0.2995 5111n 0.403
++ 5360n 0.403 5361n 0.402875 5610n 0.402875 5611n 0.40275 5860n 0.40275 5861n 0.402625
++ 6110n 0.402625 6111n 0.4025 6360n 0.4025 6361n 0.402375 6610n 0.402375 6611n 0.40225 6860n 0.40225
++ 6861n 0.402125 7110n 0.402125 7111n 0.402 7360n 0.402 7361n 0.401875 7610n 0.401875 7611n 0.40175
++ 7860n 0.40175 7861n 0.401625 8110n 0.401625 8111n 0.4015 8360n 0.4015 8361n 0.401375
++ 8610n 0.401375 8611n 0.40125 8860n 0.40125 8861n 0.401125 9110n 0.401125 9111n 0.401 9360n 0.401
++ 9361n 0.400875 9610n 0.400875 9611n 0.40075 9860n 0.40075 9861n 0.400625 10110n 0.400625
++ 10111n 0.4005 10360n 0.4005 10361n 0.400375 10610n 0.400375 10611n 0.40025 10860n 0.40025
++ 10861n 0.400125 11110n 0.400125 11111n 0.4 11360n 0.4 11361n 0.399875 11610n 0.399875
++ 11611n 0.39975 11860n 0.39975 11861n 0.399625 12110n 0.399625 12111n 0.3995 12360n 0.3995
++ 12361n 0.399375 12610n 0.399375 12611n 0.39925 12860n 0.39925 12861n 0.399125 13110n 0.399125
++ 13111n 0.399 13360n 0.399 13361n 0.398875 13610n 0.398875 13611n 0.39875 13860n 0.39875
++ 13861n 0.398625 14110n 0.398625 14111n 0.3985 14360n 0.3985 14361n 0.398375 14610n 0.398375
++ 14611n 0.39825 14860n 0.39825 14861n 0.398125 15110n 0.398125 15111n 0.398 15360n 0.398
++ 15361n 0.397875 15610n 0.397875 15611n 0.39775 15860n 0.39775 15861n 0.397625 16110n 0.397625
++ 16111n 0.3975 16360n 0.3975 16361n 0.397375 16610n 0.397375 16611n 0.39725 16860n 0.39725
++ 16861n 0.397125 17110n 0.397125 17111n 0.397
+vdropn vdd sourcen pwl
++ 0n 0.4005 110n 0.4005 111n 0.3995 360n 0.3995 361n 0.4005 610n 0.4005 611n 0.3995 860n 0.3995
++ 861n 0.3995 1110n 0.3995 1111n 0.4005 1360n 0.4005 1361n 0.4005 1610n 0.4005 1611n 0.425
++ 1860n 0.425 1861n 0.3995 2110n 0.3995 2111n 0.375 2360n 0.375 2361n 0.4005 2610n 0.4005
++ 2611n 0.40025 2860n 0.40025 2861n 0.39975 3110n 0.39975 3111n 0.5005 3360n 0.5005 3361n 0.4995
++ 3610n 0.4995 3611n 0.4995 3860n 0.4995 3861n 0.5005 4110n 0.5005 4111n 0.3005 4360n 0.3005
++ 4361n 0.2995 4610n 0.2995 4611n 0.2995 4860n 0.2995 4861n 0.3005 5110n 0.3005 5111n 0.397
++ 5360n 0.397 5361n 0.397125 5610n 0.397125 5611n 0.39725 5860n 0.39725 5861n 0.397375
++ 6110n 0.397375 6111n 0.3975 6360n 0.3975 6361n 0.397625 6610n 0.397625 6611n 0.39775 6860n 0.39775
++ 6861n 0.397875 7110n 0.397875 7111n 0.398 7360n 0.398 7361n 0.398125 7610n 0.398125 7611n 0.39825
++ 7860n 0.39825 7861n 0.398375 8110n 0.398375 8111n 0.3985 8360n 0.3985 8361n 0.398625
++ 8610n 0.398625 8611n 0.39875 8860n 0.39875 8861n 0.398875 9110n 0.398875 9111n 0.399 9360n 0.399
++ 9361n 0.399125 9610n 0.399125 9611n 0.39925 9860n 0.39925 9861n 0.399375 10110n 0.399375
++ 10111n 0.3995 10360n 0.3995 10361n 0.399625 10610n 0.399625 10611n 0.39975 10860n 0.39975
++ 10861n 0.399875 11110n 0.399875 11111n 0.4 11360n 0.4 11361n 0.400125 11610n 0.400125
++ 11611n 0.40025 11860n 0.40025 11861n 0.400375 12110n 0.400375 12111n 0.4005 12360n 0.4005
++ 12361n 0.400625 12610n 0.400625 12611n 0.40075 12860n 0.40075 12861n 0.400875 13110n 0.400875
++ 13111n 0.401 13360n 0.401 13361n 0.401125 13610n 0.401125 13611n 0.40125 13860n 0.40125
++ 13861n 0.401375 14110n 0.401375 14111n 0.4015 14360n 0.4015 14361n 0.401625 14610n 0.401625
++ 14611n 0.40175 14860n 0.40175 14861n 0.401875 15110n 0.401875 15111n 0.402 15360n 0.402
++ 15361n 0.402125 15610n 0.402125 15611n 0.40225 15860n 0.40225 15861n 0.402375 16110n 0.402375
++ 16111n 0.4025 16360n 0.4025 16361n 0.402625 16610n 0.402625 16611n 0.40275 16860n 0.40275
++ 16861n 0.402875 17110n 0.402875 17111n 0.403
+rsensep sourcep inp 10k
+rsensen sourcen inn 10k
+xcapp inp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcapn inn vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 xcomparator clk inp inn out vdd 0 comparator
-xload out 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* logic input bridge and wire
+cload out 0 5f
+
+* kickback, input error against the source
+bkickp kickp 0 v = v(inp) - v(sourcep)
+bkickd kickd 0 v = (v(inp) - v(inn)) - (v(sourcep) - v(sourcen))
 
 .control
 set num_threads=1
+save vdd clk out inp inn sourcep sourcen kickp kickd vsupply#branch
 
 * a sub-mV decision needs a tight tolerance, the default reltol reverses it
 option reltol=1e-6
-tran 0.1n 27.1u 0 0.5n
+tran 0.1n 17650n 0 0.5n
 
-* decisions at 1 mV and 0.5 mV, read 100 ns after each rising edge
-meas tran plus_after_low find v(out) at=450n
-meas tran minus_after_high find v(out) at=700n
-meas tran minus_after_large_plus find v(out) at=1200n
-meas tran plus_after_large_minus find v(out) at=1700n
-meas tran minus_half find v(out) at=1950n
-meas tran plus_half find v(out) at=2200n
-let vhalf = v(supply)[0]/2
-let plus_1mv_after_low = plus_after_low gt vhalf
-let minus_1mv_after_high = minus_after_high gt vhalf
-let minus_1mv_after_plus_50mv = minus_after_large_plus gt vhalf
-let plus_1mv_after_minus_50mv = plus_after_large_minus gt vhalf
-let minus_half_mv = minus_half gt vhalf
-let plus_half_mv = plus_half gt vhalf
-print plus_1mv_after_low minus_1mv_after_high minus_1mv_after_plus_50mv plus_1mv_after_minus_50mv
-print minus_half_mv plus_half_mv
+* decisions read 100 ns after each edge, out high when inp is above inn
+let vhalf = v(vdd)[0]/2
+compose expected values 1 0 1 0 0 1 1 1 0 0 1 1 0 1 0 0 1 1 0 0 1
+let decisions = expected*0
+let k = 0
+while k < 21
+  let sample_time = 200n + k*250n
+  meas tran decision find v(out) at=$&sample_time
+  let decisions[k] = decision gt vhalf
+  let k = k + 1
+end
+let decision_errors = length(expected)*mean(abs(decisions - expected))
+echo decisions $&decisions
+print decision_errors
 
-* decision time from the clock pin to the output, both directions at 0.5 mV
-meas tran clock_fall_edge when v(clk)=$&vhalf rise=8
-meas tran out_fall when v(out)=$&vhalf fall=1 from=1850n
-meas tran clock_rise_edge when v(clk)=$&vhalf rise=9
-meas tran out_rise when v(out)=$&vhalf rise=1 from=2100n
+* decision time from the clock pin at +-1 mV, out falling then rising
+meas tran clock_fall_edge when v(clk)=$&vhalf rise=2
+meas tran out_fall when v(out)=$&vhalf fall=1 from=340n
+meas tran clock_rise_edge when v(clk)=$&vhalf rise=3
+meas tran out_rise when v(out)=$&vhalf rise=1 from=590n
 let decision_fall_ns = (out_fall - clock_fall_edge)*1e9
 let decision_rise_ns = (out_rise - clock_rise_edge)*1e9
 print decision_fall_ns decision_rise_ns
 
-* trip points of the slow ramps up and down, 0.25 mV a cycle
-meas tran ramp_up_time when v(out)=$&vhalf rise=1 from=2600n
-meas tran ramp_down_time when v(out)=$&vhalf fall=1 from=14850n
-let up_cycle = floor((ramp_up_time - 100n)/250n)
-let down_cycle = floor((ramp_down_time - 100n)/250n)
-let trip_up_mv = -6 + 0.25*(up_cycle - 10) - 0.125
-let trip_down_mv = 6 - 0.25*(down_cycle - 59) + 0.125
-let offset_mv = (trip_up_mv + trip_down_mv)/2
-let hysteresis_mv = trip_up_mv - trip_down_mv
-print trip_up_mv trip_down_mv offset_mv hysteresis_mv
+* kickback over cycles with no input change, at vdd-0.4, vdd-0.5 and vdd-0.3 V
+meas tran kick_high_04 max v(kickp) from=850n to=1100n
+meas tran kick_low_04 min v(kickp) from=850n to=1100n
+meas tran residual_04 find v(kickd) at=1099n
+meas tran kick_high_05 max v(kickp) from=3600n to=3850n
+meas tran kick_low_05 min v(kickp) from=3600n to=3850n
+meas tran residual_05 find v(kickd) at=3849n
+meas tran kick_high_03 max v(kickp) from=4600n to=4850n
+meas tran kick_low_03 min v(kickp) from=4600n to=4850n
+meas tran residual_03 find v(kickd) at=4849n
+let kick_peak_mv = 1e3*max(max(max(kick_high_04, -kick_low_04), max(kick_high_05, -kick_low_05)), max(kick_high_03, -kick_low_03))
+let kick_residual_uv = 1e6*max(max(abs(residual_04), abs(residual_05)), abs(residual_03))
+print kick_peak_mv kick_residual_uv
 
-* supply current over the first ten cycles
-meas tran supply_average avg i(vsupply) from=100n to=2600n
+* supply current over the first 13 cycles
+meas tran supply_average avg i(vsupply) from=100n to=3350n
 let idd_ua = -supply_average*1e6
 print idd_ua
+
+* trip point of the ramp, 0.25 mV a cycle from -6 mV at decision 21
+meas tran trip_time when v(out)=$&vhalf rise=1 from=5400n
+let trip_decision = floor((trip_time - 100n)/250n)
+let offset_mv = -6 + 0.25*(trip_decision - 21) - 0.125
+print offset_mv
 .endc
 .end

@@ -22,3 +22,72 @@ rsource rf_source rf_in 50
 
 xdut rf_in rf_out vdd 0 iref clk rst_n cal_done dpa915
 rload rf_out 0 50
+
+.csparam t_end={t_end}
+
+.control
+set num_threads=1
+save v(rf_out) v(rf_in) v(rf_source) v(amplitude) i(vsupply) v(vdd) v(xdut.xcore.drv_out)
+save v(xdut.xcore.d_main) v(xdut.xcore.d_peak) v(xdut.xcore.g_main) v(xdut.xcore.g_peak) v(xdut.xcore.gb_main)
+save v(xdut.xcore.vb_main) v(xdut.xcore.vb_peak) v(xdut.xcore.idrv)
+save v(xdut.xcore.xmain.middle) v(xdut.xcore.xmain.upper_gate) v(xdut.xcore.xmain.deep_well)
+save v(xdut.xcore.xpeak.middle) v(xdut.xcore.xpeak.upper_gate) v(xdut.xcore.xpeak.deep_well)
+save v(xdut.xcore.xsplitter.split) v(xdut.xcore.xcombiner.main_branch) v(xdut.xcore.xcombiner.common)
+save v(xdut.xcore.xdriver.gate) v(xdut.xcore.xdriver.drain) v(xdut.xcore.xdriver.cascode_gate) v(xdut.xcore.xdriver.bias)
+save @r.xdut.xcore.xcombiner.xmainfeed.r1[i] @r.xdut.xcore.xcombiner.xpeakfeed.r1[i]
+save @r.xdut.xcore.xcombiner.xmainbranch.r1[i] @c.xdut.xcore.xcombiner.xpeakbranch.c1[i]
+tran 20p $&t_end 0 1n
+
+* cell currents: dc from the feed coils, delivered current from the branch elements
+let main_idc = @r.xdut.xcore.xcombiner.xmainfeed.r1[i]
+let peak_idc = @r.xdut.xcore.xcombiner.xpeakfeed.r1[i]
+let main_iout = @r.xdut.xcore.xcombiner.xmainbranch.r1[i]
+let peak_iout = @c.xdut.xcore.xcombiner.xpeakbranch.c1[i]
+
+* device voltages
+let main_vdrain = v(xdut.xcore.d_main)
+let main_vds_lower = v(xdut.xcore.xmain.middle)
+let main_vds_upper = v(xdut.xcore.d_main) - v(xdut.xcore.xmain.middle)
+let main_vgs_upper = v(xdut.xcore.xmain.upper_gate) - v(xdut.xcore.xmain.middle)
+let main_pwell = v(xdut.xcore.xmain.middle) - v(xdut.xcore.xmain.deep_well)
+let peak_vdrain = v(xdut.xcore.d_peak)
+let peak_vds_lower = v(xdut.xcore.xpeak.middle)
+let peak_vds_upper = v(xdut.xcore.d_peak) - v(xdut.xcore.xpeak.middle)
+let peak_vgs_upper = v(xdut.xcore.xpeak.upper_gate) - v(xdut.xcore.xpeak.middle)
+let peak_pwell = v(xdut.xcore.xpeak.middle) - v(xdut.xcore.xpeak.deep_well)
+
+* every mim of the rf path and the bias, across its plates
+let mim_driver_input = v(rf_in) - v(xdut.xcore.xdriver.gate)
+let mim_driver_output = v(xdut.xcore.xdriver.drain) - v(xdut.xcore.drv_out)
+let mim_driver_shunt = v(xdut.xcore.drv_out)
+let mim_driver_cascode = v(xdut.xcore.xdriver.cascode_gate)
+let mim_driver_bias = v(xdut.xcore.xdriver.bias)
+let mim_driver_reference = v(xdut.xcore.idrv)
+let mim_split_block = v(xdut.xcore.drv_out) - v(xdut.xcore.xsplitter.split)
+let mim_split_main = v(xdut.xcore.xsplitter.split) - v(xdut.xcore.g_main)
+let mim_split_peak = v(xdut.xcore.g_peak)
+let mim_main_coupling = v(xdut.xcore.d_main) - v(xdut.xcore.xmain.upper_gate)
+let mim_main_gate = v(xdut.xcore.xmain.upper_gate)
+let mim_main_shunt = v(xdut.xcore.d_main) - v(vdd)
+let mim_main_bias = v(xdut.xcore.gb_main)
+let mim_peak_coupling = v(xdut.xcore.d_peak) - v(xdut.xcore.xpeak.upper_gate)
+let mim_peak_gate = v(xdut.xcore.xpeak.upper_gate)
+let mim_peak_shunt = v(xdut.xcore.d_peak) - v(vdd)
+let mim_peak_bias = v(xdut.xcore.vb_peak)
+let mim_core_bypass = v(xdut.xcore.vb_main)
+let mim_combiner_main = v(xdut.xcore.xcombiner.main_branch) - v(xdut.xcore.xcombiner.common)
+let mim_combiner_peak = v(xdut.xcore.d_peak) - v(xdut.xcore.xcombiner.common)
+let mim_combiner_output = v(rf_out)
+let mim_supply = v(vdd)
+
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt v(rf_out) v(rf_in) v(rf_source) v(amplitude) i(vsupply) v(vdd)
++ main_idc main_iout main_vdrain main_vds_lower main_vds_upper main_vgs_upper main_pwell
++ peak_idc peak_iout peak_vdrain peak_vds_lower peak_vds_upper peak_vgs_upper peak_pwell
++ mim_driver_input mim_driver_output mim_driver_shunt mim_driver_cascode mim_driver_bias mim_driver_reference
++ mim_split_block mim_split_main mim_split_peak mim_main_coupling mim_main_gate mim_main_shunt mim_main_bias
++ mim_peak_coupling mim_peak_gate mim_peak_shunt mim_peak_bias mim_core_bypass
++ mim_combiner_main mim_combiner_peak mim_combiner_output mim_supply
+.endc
+.end

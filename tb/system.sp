@@ -2,7 +2,7 @@ dpa915 system bench: start-up calibration with rf off, then full drive
 .include $ROOT/spice/dpa915.sp
 
 .param f0=915e6 pav_dbm=0 emf={0.632456*pow(10, pav_dbm/20)}
-.param t_reset=0.5u t_hold=10.1u t_rf=10.6u t_end=10.75u t_max=25p
+.param t_reset=0.5u t_hold=10.1u t_rf=10.6u t_end=10.75u t_max=1n
 
 * supply through 0.2 ohm
 vsupply supply 0 {vdd}

@@ -299,3 +299,17 @@ def test_sweep_needs_steps_and_capacitors(tmp_path):
     path.write_text("time v(rf_out)\n0 1\n1e-9 2\n")
     with pytest.raises(wave.BadWave):
         wave.read_wrdata(str(path), sweep.NEED)
+
+
+def test_standard_cells_copied_and_missing(tmp_path, monkeypatch):
+    from meas import ngspice, stability
+    folder = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
+    folder.mkdir(parents=True)
+    (folder / "sky130_fd_sc_hd.spice").write_text(
+        ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX0 X A VGND VNB nfet w=1\n.ends\n"
+        ".subckt sky130_fd_sc_hd__buf_4 A VGND VNB VPB VPWR X\nX0 X A VGND VNB nfet w=2\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    found = stability.standard_cells("xa a 0 0 v v y sky130_fd_sc_hd__buf_4\n")
+    assert found.startswith(".subckt sky130_fd_sc_hd__buf_4") and "w=2" in found and "buf_2" not in found
+    with pytest.raises(ngspice.SimulationFailed):
+        stability.standard_cells("xa a 0 0 v v y sky130_fd_sc_hd__inv_1\n")

@@ -1,0 +1,34 @@
+* peaking class-c cell, the main cell's stack
+.subckt peak_cell g vb d vdd vss
+
+* switch stack, 640 fingers of 5 um each
+* 3.2 mm a device: two in series near 8 ohm on, 15 dbm into 40 ohm at 1.8 v
+xlower middle g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=640 ad=464 as=465.45 pd=3385.6 ps=3396.18
+xupper d upper_gate middle middle sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=640 ad=464 as=465.45 pd=3385.6 ps=3396.18
+
+* isolated p-well of the upper switch
+* The p-well to deep n-well junction (the kit's pw2dn) is left out. In the whole IP it made every
+* transient about a hundred times slower, and the sweep reads the p-well's forward voltage instead.
+* deep n-well 10240 um2 to the substrate, 200 kohm so that it can float up with the p-well
+xdeep vss deep_well sky130_fd_pr__model__parasitic__diode_ps2dn area=10240 perim=512
+xdeepres vdd deep_well vss sky130_fd_pr__res_high_po w=0.69 l=420
+
+* upper gate at vdd through 20 kohm, coupled to the drain
+* 0.5 pf against 30 pf holds the coupling near 0.05. The drain peaks below 4.5 v at 2.0 v,
+* so the upper device can take most of it, and its overdrive while conducting stays near 1.3 v.
+xupperres vdd upper_gate vss sky130_fd_pr__res_high_po w=0.69 l=42
+xcoupling d upper_gate sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xgatecap upper_gate vss sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
+
+* class-e shunt to vdd, 1.0 pf of the 2.2 pf c1
+* referenced to vdd so that it sees the drain swing less the supply
+xshunt d vdd sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+
+* gate bias, 20 kohm from vb_peak bypassed by 10 pf
+* vb_peak comes from a 32 kohm divider tap, which the gate's rf would otherwise swing by 0.8 v
+xbiasres vb g vss sky130_fd_pr__res_high_po w=0.69 l=42
+xbiascap vb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
+
+* local supply bypass, 10 pf
+xsupplycap vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
+.ends peak_cell

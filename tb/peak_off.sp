@@ -1,0 +1,57 @@
+peaking branch impedance from the common node, rf off, peaking cell at vb_peak
+.include $ROOT/spice/coil.sp
+.include $ROOT/spice/splitter.sp
+.include $ROOT/spice/main_cell.sp
+.include $ROOT/spice/peak_cell.sp
+.include $ROOT/spice/combiner.sp
+.include $ROOT/spice/bias_core.sp
+
+.param bias_current=160u
+
+* supply through 0.2 ohm
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+
+* bias core fed as the dac would feed it
+ibias vdd vb_main {bias_current}
+xcore vb_main vb_peak 0 bias_core
+
+* rf input idle behind 50 ohm
+rsource rf_in 0 50
+
+xsplitter rf_in g_main g_peak gb_main 0 splitter
+xmain g_main gb_main vb_main d_main vdd 0 main_cell
+xpeak g_peak vb_peak d_peak vdd 0 peak_cell
+xcombiner d_main d_peak rf_out vdd 0 combiner
+
+* the 50 ohm load carries the test signal
+vtest test 0 dc 0 ac 1
+rload test rf_out 50
+
+* estimated wire loads
+cw_gmain g_main 0 60f
+cw_gpeak g_peak 0 60f
+cw_dmain d_main 0 120f
+cw_dpeak d_peak 0 120f
+cw_out rf_out 0 80f
+
+.control
+set num_threads=1
+op
+print v(vb_main) v(vb_peak) v(d_peak) v(xpeak.middle)
+
+* branch current from the drop on the peaking branch mim, 5.09 pf at typical
+ac lin 41 815meg 1015meg
+let branch_current = (v(xcombiner.common) - v(d_peak))*j(1)*2*pi*frequency*5.09e-12
+let branch_impedance = v(xcombiner.common)/branch_current
+let branch_ohm = mag(branch_impedance)
+meas ac peak_branch_ohm find branch_ohm at=915meg
+meas ac peak_branch_max_ohm max branch_ohm
+let branch_real = real(branch_impedance)
+let branch_imag = imag(branch_impedance)
+meas ac peak_branch_real_ohm find branch_real at=915meg
+meas ac peak_branch_imag_ohm find branch_imag at=915meg
+let peak_branch_over_rl = peak_branch_ohm/40
+print peak_branch_over_rl
+.endc
+.end
