@@ -19,7 +19,7 @@ The two power cells meet in the compact reactive-compensation LC current combine
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads. Each comes from one bench at one corner, run as ``signoff sim signoff/dpa915.toml BENCH --corner CORNER``, with the bench named in the last column. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C) and ff_cold (2.0 V, -20 C).
+Every figure below is from the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads. Each comes from one bench at one corner, run as `signoff sim signoff/dpa915.toml BENCH --corner CORNER`, with the bench named in the last column. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C) and ff_cold (2.0 V, -20 C).
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
