@@ -35,14 +35,17 @@ cw_dmain d_main 0 120f
 cw_dpeak d_peak 0 120f
 cw_out rf_out 0 80f
 
+* the combiner's 50.3 um peaking branch mim as the kit sizes it at this corner
+.csparam branch_cap={sw_cap_mim_ca*(50.3 + sw_cap_mim_dw*1e6)*(50.3 + sw_cap_mim_dw*1e6)}
+
 .control
 set num_threads=1
 op
 print v(vb_main) v(vb_peak) v(d_peak) v(xpeak.middle)
 
-* branch current from the drop on the peaking branch mim, 5.09 pf at typical
+* branch current from the drop on the peaking branch mim, its value taken from the corner's mim parameters
 ac lin 41 815meg 1015meg
-let branch_current = (v(xcombiner.common) - v(d_peak))*j(1)*2*pi*frequency*5.09e-12
+let branch_current = (v(xcombiner.common) - v(d_peak))*j(1)*2*pi*frequency*branch_cap
 let branch_impedance = v(xcombiner.common)/branch_current
 let branch_ohm = mag(branch_impedance)
 meas ac peak_branch_ohm find branch_ohm at=915meg

@@ -34,7 +34,7 @@ cw_dpeak d_peak 0 120f
 cw_out rf_out 0 80f
 
 * fundamentals: output, input power, branch currents into the common node
-* main branch current from the drop on its coil's 4.79 ohm, peaking branch from its 5.09 pf
+* main branch current from the drop on its coil's 4.79 ohm, peaking branch from its mim at the corner's value
 bout_cos out_cos 0 v = v(rf_out)*cos(2*pi*f0*time)
 bout_sin out_sin 0 v = v(rf_out)*sin(2*pi*f0*time)
 bin_power in_power 0 v = v(rf_in)*(v(rf_source) - v(rf_in))/50
@@ -48,6 +48,9 @@ bgpeak_sin gpeak_sin 0 v = v(g_peak)*sin(2*pi*f0*time)
 bpeak_voltage peak_voltage 0 v = v(d_peak) - v(xcombiner.common)
 bpeak_cos peak_cos 0 v = v(peak_voltage)*cos(2*pi*f0*time)
 bpeak_sin peak_sin 0 v = v(peak_voltage)*sin(2*pi*f0*time)
+
+* the combiner's 50.3 um peaking branch mim as the kit sizes it at this corner
+.csparam branch_cap={sw_cap_mim_ca*(50.3 + sw_cap_mim_dw*1e6)*(50.3 + sw_cap_mim_dw*1e6)}
 
 .control
 set num_threads=1
@@ -87,7 +90,7 @@ let idd_ma = -supply_a*1e3
 let de_pct = 100*pout_w/(-supply_a*supply_v)
 let pae_pct = 100*(pout_w - pin_w)/(-supply_a*supply_v)
 let main_phasor = (main_s + j(1)*main_c)*2/10.929n
-let peak_phasor = (peak_s + j(1)*peak_c)*2/10.929n*j(1)*2*pi*915e6*5.09e-12
+let peak_phasor = (peak_s + j(1)*peak_c)*2/10.929n*j(1)*2*pi*915e6*branch_cap
 let current_ratio = mag(peak_phasor)/mag(main_phasor)
 let current_phase_deg = 180/pi*ph(peak_phasor/main_phasor)
 
