@@ -31,7 +31,7 @@ Findings of the first review
    * - R3
      - The q = 12 feed coils drop 8 to 23% of the supply and the combiner loses 1.4 to 1.9 dB.
      - severe
-     - Feed loss budgeted in the cells, feeds of 8 nH (main) and 11 nH (peaking).
+     - Feed loss budgeted in the cells, feeds of 8 nH (main) and 10.2 nH (peaking).
      - sweep: ``main_drain_dc_v``, ``peak_drain_dc_v``
      - tt: 1.661 V and 1.679 V from 1.8 V. ss_hot: 1.579 V and 1.604 V from 1.7 V.
    * - R4
@@ -39,7 +39,7 @@ Findings of the first review
      - severe
      - The peaking feed resonates the off cell's drain capacitance at the carrier.
      - peak_off: ``peak_branch_over_rl``
-     - 14.9 R_L (tt), 12.4 (ss_hot), 13.1 (ss_cold), 11.6 (ff_cold).
+     - 14.9 R_L (tt), 11.0 (ss_hot), 11.7 (ss_cold), 13.1 (ff_cold).
    * - R5
      - vb_peak = 0.65 vb_main turns the peaking cell on about 9 dB before back-off.
      - severe

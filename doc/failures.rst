@@ -5,7 +5,7 @@ Each entry is a design attempt that did not work, with its cause and the fix tha
 
 
 The kit's p-well diode in the transient
-   The kit's p-well/deep n-well (pw2dn) and deep n-well/substrate (ps2dn) diodes are subcircuits whose area and perimeter are given in square microns and microns, as for MOSFET junctions. An area scaled to square metres gives an empty diode of 6e-20 F. With the right area the pw2dn diode's series resistance, which the kit gives per area, falls far below an ohm. With a pw2dn diode in each cell, the first microsecond of the whole IP took 6 min 39 s of CPU (156705 accepted and 84253 rejected timepoints), against 4.7 s without it (1801 and 393). Gear integration and the KLU solver did not help, nor did tying the deep n-well straight to vdd. The pw2dn diode is left out of both cells, and the sweep reads the p-well's voltage against the deep n-well node instead. The ps2dn diode and the deep n-well's 200 kohm tie stay.
+   The kit's p-well/deep n-well (pw2dn) and deep n-well/substrate (ps2dn) diodes are subcircuits whose area and perimeter are given in square microns and microns, as for MOSFET junctions. An area scaled to square metres gives an empty diode of 6e-20 F. With the right area the pw2dn diode's series resistance, which the kit gives per area, falls well below an ohm. With a pw2dn diode in each cell, the first microsecond of the whole IP took 6 min 39 s of CPU (156705 accepted and 84253 rejected timepoints), against 4.7 s without it (1801 and 393). Gear integration and the KLU solver did not help, nor did tying the deep n-well straight to vdd. The pw2dn diode is left out of both cells, and the sweep reads the p-well's voltage against the deep n-well node instead. The ps2dn diode and the deep n-well's 200 kohm tie stay.
 
 Standard pfet current sources in the DAC
    The DAC's current sources were first standard-threshold pfets of long length. At 1.7 V and -20 C they ran out of headroom above vb_main and the top codes lost current. They are now low-threshold pfets of 4 um length.
@@ -50,7 +50,25 @@ Splitter detuned by the main gate's bias bypass
    The high-pass branch's shunt coil returns through the 27 pF bypass at gb_main, about 6.4 ohm at the carrier, which the first splitter design left out. The main gate then got 0.71 V at -174 degrees and the stage gave 8 dBm. With the bypass in the design the stage gave 16.5 dBm and -102 degrees.
 
 Off peaking branch too low
-   With a 2.2 pF drain shunt the off peaking branch showed 245 ohm, 6 R_L, from the common node. The shunt MIM was cut to 1.0 pF and the feed coil retuned against the remaining drain capacitance, which raised it to 727 ohm, 18 R_L.
+   With a 2.2 pF drain shunt the off peaking branch showed 245 ohm, 6 R_L, from the common node. The shunt MIM was cut to 1.0 pF and the feed coil retuned against the remaining drain capacitance, which raised it to 727 ohm, 18 R_L, with the pw2dn diode still in the cells. Without the diode it is 597 ohm, 14.9 R_L, at tt.
 
 Well solver aids
    A 20 kohm bleeder on each p-well and 2 kohm resistors between the deep n-well and its junctions were first added so that the operating point with the pw2dn diode would converge. The bleeder alone drew 35 uA a cell at rest. Both went with the pw2dn diode.
+
+Replica and bias diode sized for another main cell
+   The replica and the bias diode were first sized for a main cell of 1280 um a device, with four 5 um fingers in the replica and 16 in the diode. The main cell came out at 640 fingers, 3.2 mm, and at the DAC's 160 uA the diode's current density would have put about 6.4 mA into the main cell at rest. The replica now has ten of the main cell's fingers (1:64) and the diode forty, four replicas wide, so mid-scale gives 40 uA in the replica and about 2.5 mA in the main cell.
+
+Peaking branch current from a resistor the model does not have
+   The sweep first read the peaking branch current from the series resistor inside the kit's MIM subcircuit. The models that the benches load give the MIM as a bare capacitor, so the vector did not exist and the run stopped. The sweep reads the capacitor's own current instead.
+
+Standard cells missing from the stability run
+   The stability bench builds its own decks from the netlist of the listed blocks, which holds no standard cells, so the code buffers were unknown subcircuits. The bench now copies the buffers it instantiates from the kit's standard-cell SPICE into its decks.
+
+Unknown outputs read from a concatenation
+   The first reset test counted every sample as unknown. Icarus returned true from ``$isunknown`` applied to a concatenation of known signals. The test applies it to each output on its own.
+
+Block benches held at 1.8 V
+   The driver and comparator benches first set ``.param vdd=1.8`` after the corner's own, so every corner ran at 1.8 V. The line is gone, and the driver's 2.0 V stress run comes last.
+
+Peaking branch impedance read with the typical MIM value
+   The off-branch impedance was first computed with the peaking branch MIM at its typical 5.09 pF at every corner, which read 12.4 R_L at ss_hot where the corner's own MIM gives 11.0 R_L. The bench now takes the MIM's value from the corner's parameters.

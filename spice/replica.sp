@@ -7,10 +7,8 @@ xupper sense upper_gate middle middle sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf
 * upper gate to vdd through 10 kohm, no dc current
 xgate vdd upper_gate vss sky130_fd_pr__res_high_po w=0.69 l=20 m=1
 
-* upper device in its own p-well, body on its source, as in the main cell.
-* Its well diodes are left out: the kit's pw2dn series resistance over an area in um2
-* is a conductance near 1e11 S, and rounding then loses about 10 uA at the middle node,
-* a quarter of the replica current. Their real leakage is picoamperes.
+* upper device in its own p-well, body on its source, as in the main cell
+* Its well diodes are left out as in the cells. Their leakage is picoamperes against 40 uA.
 
 * matched sense pair, 10 kohm, 1000 um2 each for 0.1% sigma of the pair
 xsense vdd sense vss sky130_fd_pr__res_high_po w=5.73 l=175 m=1
