@@ -7,8 +7,9 @@ xlower middle g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=640 ad=464 
 xupper d upper_gate middle middle sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=640 ad=464 as=465.45 pd=3385.6 ps=3396.18
 
 * isolated p-well of the upper switch
-* The p-well to deep n-well junction (the kit's pw2dn) is left out. In the whole IP it made every
-* transient about a hundred times slower, and the sweep reads the p-well's forward voltage instead.
+* p-well junction, the kit's rf model: the junction without the 1e-9 ohm series resistance
+* that made transients a hundred times slower, and about 70 ohm of p-well spreading resistance
+xwell middle deep_well sky130_fd_pr__model__parasitic__rf_diode_pw2dn area=4800 perim=280
 * deep n-well 10240 um2 to the substrate, 200 kohm so that it can float up with the p-well
 xdeep vss deep_well sky130_fd_pr__model__parasitic__diode_ps2dn area=10240 perim=512
 xdeepres vdd deep_well vss sky130_fd_pr__res_high_po w=0.69 l=420
