@@ -41,17 +41,23 @@ def step_row(columns, end, cycles):
     pout = rf.load_power(output, LOAD)
     pin = 0.5 * (drive * current.conjugate()).real
     idd = -mean("i(vsupply)")
+    vdd = mean("v(vdd)")
     row = {
         "pout_dbm": rf.dbm(pout),
         "pin_w": pin,
         "idd_ma": 1e3 * idd,
-        "pae_pct": rf.pae_pct(pout, pin, idd * mean("v(vdd)")),
+        "pae_pct": rf.pae_pct(pout, pin, idd * vdd),
     }
     for cell in CELLS:
-        row[f"{cell}_idc_ma"] = 1e3 * mean(f"{cell}_idc")
-        row[f"{cell}_iout"] = phasor(f"{cell}_iout")
-        row[f"{cell}_vdrain_peak"] = abs(phasor(f"{cell}_vdrain"))
+        idc = mean(f"{cell}_idc")
+        iout = phasor(f"{cell}_iout")
+        vdrain = phasor(f"{cell}_vdrain")
+        row[f"{cell}_idc_ma"] = 1e3 * idc
+        row[f"{cell}_iout"] = iout
+        row[f"{cell}_vdrain_peak"] = abs(vdrain)
         row[f"{cell}_vdrain_dc"] = mean(f"{cell}_vdrain")
+        row[f"{cell}_load"] = cell_load(vdrain, iout)
+        row[f"{cell}_de_pct"] = cell_efficiency_pct(vdrain, iout, idc, vdd)
     return row
 
 
@@ -65,6 +71,21 @@ def on_phase_least(vgs, vdrain, share=0.2):
     count = max(1, int(share * len(vdrain)))
     lowest = np.argsort(vdrain)[:count]
     return float(np.min(vgs[lowest]))
+
+
+def cell_load(vdrain, iout):
+    """Load a cell sees: its fundamental drain voltage over its branch current, complex ohms."""
+    if abs(iout) == 0:
+        raise rf.NoFigure("no fundamental branch current to take a load from")
+    return complex(vdrain / iout)
+
+
+def cell_efficiency_pct(vdrain, iout, idc, vdd):
+    """Fundamental power a cell delivers into its branch over its own DC input, or None with no DC input."""
+    pdc = idc * vdd
+    if pdc <= 0:
+        return None
+    return 100 * 0.5 * (vdrain * iout.conjugate()).real / pdc
 
 
 def phase_deg(lagging, leading):
@@ -115,19 +136,40 @@ def figures(columns, cycles=8):
     return found, drive, rows
 
 
+STEP_COLUMNS = ("drive_dbm,pout_dbm,idd_ma,pae_pct,main_idc_ma,peak_idc_ma,main_vdrain_peak_v,"
+                "main_load_re_ohm,main_load_im_ohm,peak_load_re_ohm,peak_load_im_ohm,main_de_pct,peak_de_pct,phase_deg")
+
+
+def efficiency_text(value):
+    return "none" if value is None else f"{value:.2f}"
+
+
+def step_lines(drive, rows):
+    """The per-step table, one line a drive step; a cell with no DC input has no efficiency (none)."""
+    lines = [STEP_COLUMNS]
+    for level, row in zip(drive, rows):
+        main, peak = row["main_load"], row["peak_load"]
+        lines.append(f"{level:.3f},{row['pout_dbm']:.3f},{row['idd_ma']:.3f},{row['pae_pct']:.3f},"
+                     f"{row['main_idc_ma']:.4f},{row['peak_idc_ma']:.4f},{row['main_vdrain_peak']:.4f},"
+                     f"{main.real:.2f},{main.imag:.2f},{peak.real:.2f},{peak.imag:.2f},"
+                     f"{efficiency_text(row['main_de_pct'])},{efficiency_text(row['peak_de_pct'])},"
+                     f"{phase_deg(row['peak_iout'], row['main_iout']):.2f}")
+    return lines
+
+
 def write_steps(path, drive, rows):
+    lines = step_lines(drive, rows)
     with open(path, "w") as handle:
-        handle.write("drive_dbm,pout_dbm,idd_ma,pae_pct,main_idc_ma,peak_idc_ma,main_vdrain_peak_v\n")
-        for level, row in zip(drive, rows):
-            handle.write(f"{level:.3f},{row['pout_dbm']:.3f},{row['idd_ma']:.3f},{row['pae_pct']:.3f},"
-                         f"{row['main_idc_ma']:.4f},{row['peak_idc_ma']:.4f},{row['main_vdrain_peak']:.4f}\n")
+        handle.write("\n".join(lines) + "\n")
+    return lines
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     columns = wave.read_wrdata(os.path.join(folder, "sweep.txt"), NEED)
     found, drive, rows = figures(columns)
-    write_steps(os.path.join(folder, "sweep_steps.csv"), drive, rows)
+    for line in write_steps(os.path.join(folder, "sweep_steps.csv"), drive, rows):
+        print("step " + line.replace(",", " "))
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
 

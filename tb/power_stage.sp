@@ -33,35 +33,26 @@ cw_dmain d_main 0 120f
 cw_dpeak d_peak 0 120f
 cw_out rf_out 0 80f
 
-* fundamentals: output, input power, branch currents into the common node
-* main branch current from the drop on its coil's 4.79 ohm, peaking branch from its mim at the corner's value
+* fundamentals: output, input power, gates
 bout_cos out_cos 0 v = v(rf_out)*cos(2*pi*f0*time)
 bout_sin out_sin 0 v = v(rf_out)*sin(2*pi*f0*time)
 bin_power in_power 0 v = v(rf_in)*(v(rf_source) - v(rf_in))/50
-bmain_current main_current 0 v = (v(xcombiner.xmainbranch.m) - v(xcombiner.main_branch))/4.7909
-bmain_cos main_cos 0 v = v(main_current)*cos(2*pi*f0*time)
-bmain_sin main_sin 0 v = v(main_current)*sin(2*pi*f0*time)
 bgmain_cos gmain_cos 0 v = v(g_main)*cos(2*pi*f0*time)
 bgmain_sin gmain_sin 0 v = v(g_main)*sin(2*pi*f0*time)
 bgpeak_cos gpeak_cos 0 v = v(g_peak)*cos(2*pi*f0*time)
 bgpeak_sin gpeak_sin 0 v = v(g_peak)*sin(2*pi*f0*time)
-bpeak_voltage peak_voltage 0 v = v(d_peak) - v(xcombiner.common)
-bpeak_cos peak_cos 0 v = v(peak_voltage)*cos(2*pi*f0*time)
-bpeak_sin peak_sin 0 v = v(peak_voltage)*sin(2*pi*f0*time)
-
-* the combiner's 50.3 um peaking branch mim as the kit sizes it at this corner
-.csparam branch_cap={sw_cap_mim_ca*(50.3 + sw_cap_mim_dw*1e6)*(50.3 + sw_cap_mim_dw*1e6)}
 
 .control
 set num_threads=1
-save i(vsupply) v(supply) v(rf_in) v(rf_out) v(g_main) v(g_peak) v(gb_main) v(vdd) v(d_main) v(d_peak)
-+ v(xmain.middle) v(xmain.upper_gate) v(xmain.deep_well) v(xpeak.middle) v(xpeak.upper_gate) v(xpeak.deep_well)
-+ v(xsplitter.split) v(xcombiner.main_branch) v(xcombiner.common) v(vb_main) v(vb_peak)
-+ v(gmain_cos) v(gmain_sin) v(gpeak_cos) v(gpeak_sin) v(out_cos) v(out_sin) v(in_power) v(main_cos) v(main_sin) v(peak_cos) v(peak_sin)
-
 foreach drive 0 5 8 11 13
 alterparam drive_dbm = $drive
 reset
+* a reset clears the device currents from the save list, so it is given again on each pass
+save i(vsupply) v(supply) v(rf_in) v(rf_out) v(g_main) v(g_peak) v(gb_main) v(vdd) v(d_main) v(d_peak)
++ v(xmain.middle) v(xmain.upper_gate) v(xmain.deep_well) v(xpeak.middle) v(xpeak.upper_gate) v(xpeak.deep_well)
++ v(xsplitter.split) v(xcombiner.main_branch) v(xcombiner.common) v(vb_main) v(vb_peak)
++ v(gmain_cos) v(gmain_sin) v(gpeak_cos) v(gpeak_sin) v(out_cos) v(out_sin) v(in_power)
+save @r.xcombiner.xmainfeed.r1[i] @r.xcombiner.xpeakfeed.r1[i] @r.xcombiner.xmainbranch.r1[i] @c.xcombiner.xpeakbranch.c1[i]
 tran 5p 70n 0 10p
 
 * last ten cycles
@@ -70,10 +61,30 @@ meas tran out_s integ v(out_sin) from=59.071n to=70n
 meas tran pin_w avg v(in_power) from=59.071n to=70n
 meas tran supply_a avg i(vsupply) from=59.071n to=70n
 meas tran supply_v avg v(supply) from=59.071n to=70n
-meas tran main_c integ v(main_cos) from=59.071n to=70n
-meas tran main_s integ v(main_sin) from=59.071n to=70n
-meas tran peak_c integ v(peak_cos) from=59.071n to=70n
-meas tran peak_s integ v(peak_sin) from=59.071n to=70n
+* cell currents: dc from the feed coils, delivered current from the branch elements
+let main_iout = @r.xcombiner.xmainbranch.r1[i]
+let peak_iout = @c.xcombiner.xpeakbranch.c1[i]
+let main_ic = main_iout*cos(2*pi*915e6*time)
+let main_is = main_iout*sin(2*pi*915e6*time)
+let peak_ic = peak_iout*cos(2*pi*915e6*time)
+let peak_is = peak_iout*sin(2*pi*915e6*time)
+let main_vc = v(d_main)*cos(2*pi*915e6*time)
+let main_vs = v(d_main)*sin(2*pi*915e6*time)
+let peak_vc = v(d_peak)*cos(2*pi*915e6*time)
+let peak_vs = v(d_peak)*sin(2*pi*915e6*time)
+let main_feed = @r.xcombiner.xmainfeed.r1[i]
+let peak_feed = @r.xcombiner.xpeakfeed.r1[i]
+settype current main_iout peak_iout main_ic main_is peak_ic peak_is main_feed peak_feed
+meas tran main_c integ main_ic from=59.071n to=70n
+meas tran main_s integ main_is from=59.071n to=70n
+meas tran peak_c integ peak_ic from=59.071n to=70n
+meas tran peak_s integ peak_is from=59.071n to=70n
+meas tran main_vdc integ main_vc from=59.071n to=70n
+meas tran main_vds integ main_vs from=59.071n to=70n
+meas tran peak_vdc integ peak_vc from=59.071n to=70n
+meas tran peak_vds integ peak_vs from=59.071n to=70n
+meas tran main_idc avg main_feed from=59.071n to=70n
+meas tran peak_idc avg peak_feed from=59.071n to=70n
 meas tran gmain_c integ v(gmain_cos) from=59.071n to=70n
 meas tran gmain_s integ v(gmain_sin) from=59.071n to=70n
 meas tran gpeak_c integ v(gpeak_cos) from=59.071n to=70n
@@ -89,10 +100,23 @@ let pin_dbm = 10*log10(pin_w/1e-3)
 let idd_ma = -supply_a*1e3
 let de_pct = 100*pout_w/(-supply_a*supply_v)
 let pae_pct = 100*(pout_w - pin_w)/(-supply_a*supply_v)
-let main_phasor = (main_s + j(1)*main_c)*2/10.929n
-let peak_phasor = (peak_s + j(1)*peak_c)*2/10.929n*j(1)*2*pi*915e6*branch_cap
+* phasors with a cosine reference
+let main_phasor = (main_c - j(1)*main_s)*2/10.929n
+let peak_phasor = (peak_c - j(1)*peak_s)*2/10.929n
+let main_drain = (main_vdc - j(1)*main_vds)*2/10.929n
+let peak_drain = (peak_vdc - j(1)*peak_vds)*2/10.929n
 let current_ratio = mag(peak_phasor)/mag(main_phasor)
 let current_phase_deg = 180/pi*ph(peak_phasor/main_phasor)
+let main_load = main_drain/main_phasor
+let peak_load = peak_drain/peak_phasor
+let main_load_re = real(main_load)
+let main_load_im = imag(main_load)
+let peak_load_re = real(peak_load)
+let peak_load_im = imag(peak_load)
+let main_de_pct = 100*0.5*real(main_drain*conj(main_phasor))/(main_idc*supply_v)
+let peak_de_pct = 100*0.5*real(peak_drain*conj(peak_phasor))/(peak_idc*supply_v)
+let main_idc_ma = main_idc*1e3
+let peak_idc_ma = peak_idc*1e3
 
 * device stress
 let main_upper_vds = v(d_main) - v(xmain.middle)
@@ -149,6 +173,7 @@ echo "idd_ma_at_$drive = $&idd_ma"
 echo "current_ratio_at_$drive = $&current_ratio"
 echo "current_phase_deg_at_$drive = $&current_phase_deg"
 echo "vds_peak_v_at_$drive = $&vds_peak_v"
+echo "cells $drive: main load $&main_load_re $&main_load_im de $&main_de_pct idc $&main_idc_ma peak load $&peak_load_re $&peak_load_im de $&peak_de_pct idc $&peak_idc_ma"
 echo "stress $drive: main lower $&main_lower_vds_peak upper $&main_upper_vds_peak peak lower $&peak_lower_vds_peak upper $&peak_upper_vds_peak"
 echo "upper vgs on $drive: main $&main_upper_vgs_on peak $&peak_upper_vgs_on forward main $&main_forward_v peak $&peak_forward_v"
 echo "gates $drive: main $&gate_main_v peak $&gate_peak_v phase $&gate_phase_deg"

@@ -236,10 +236,10 @@ def staircase(swap_cells=False):
         "v(vdd)": np.full_like(t, 1.8),
     }
     cells = {
-        "main": dict(idc=pick(main_idc), iout=0.05 * np.cos(wt), vdrain=1.8 - pick(main_swing) * np.cos(wt),
+        "main": dict(idc=pick(main_idc), iout=0.05 * np.cos(wt), vdrain=1.8 + pick(main_swing) * np.cos(wt + math.pi / 6),
                      vds_lower=1.0 + 1.4 * np.cos(wt), vds_upper=2.0 + 2.1 * np.cos(wt),
                      vgs_upper=1.0 + 0.3 * np.cos(wt), pwell=-0.5 + 0.2 * np.cos(wt)),
-        "peak": dict(idc=pick(peak_idc), iout=0.04 * np.cos(wt - math.pi / 2), vdrain=1.8 - 1.5 * np.cos(wt),
+        "peak": dict(idc=pick(peak_idc), iout=0.04 * np.cos(wt - math.pi / 2), vdrain=1.8 + 1.5 * np.cos(wt - math.pi / 2),
                      vds_lower=0.8 + 1.0 * np.cos(wt), vds_upper=1.5 + 1.8 * np.cos(wt),
                      vgs_upper=0.9 + 0.2 * np.cos(wt), pwell=-0.4 + 0.3 * np.cos(wt)),
     }
@@ -268,7 +268,7 @@ def test_sweep_known_staircase():
     assert found["pae_backoff_pct"] == pytest.approx(pae[1], rel=2e-3)
     assert found["vds_peak_v"] == pytest.approx(4.1, abs=0.01)
     assert found["main_lower_vds_peak_v"] == pytest.approx(2.4, abs=0.01)
-    assert found["main_upper_vgs_on_min_v"] == pytest.approx(1.0 + 0.3 * math.cos(0.2 * math.pi), abs=0.01)
+    assert found["main_upper_vgs_on_min_v"] == pytest.approx(0.7, abs=0.01)
     assert found["pwell_forward_v"] == pytest.approx(-0.1, abs=0.01)
     assert found["mim_peak_v"] == pytest.approx(4.5, abs=0.01)
     assert found["phase_backoff_deg"] == pytest.approx(-90.0, abs=0.5)
@@ -276,6 +276,39 @@ def test_sweep_known_staircase():
     assert found["peak_on_dbm"] == pytest.approx(-6 + 3 * 2.5 / (100 * 5 / 30 - 2.5), abs=0.01)
     assert found["main_flatness_db"] == pytest.approx(20 * math.log10(3.6 / 3.0), abs=0.01)
     assert found["main_drain_dc_v"] == pytest.approx(1.8, abs=0.01)
+
+
+def test_cell_load_and_efficiency():
+    from meas import sweep
+    vdrain = 3.0
+    iout = 0.05 * complex(math.cos(math.radians(-30)), math.sin(math.radians(-30)))
+    load = sweep.cell_load(vdrain, iout)
+    assert load.real == pytest.approx(60 * math.cos(math.radians(30)), rel=1e-9)
+    assert load.imag == pytest.approx(30.0, rel=1e-9)
+    assert sweep.cell_efficiency_pct(vdrain, iout, 0.05, 1.8) == pytest.approx(100 * 0.5 * 3 * 0.05 * math.cos(math.radians(30)) / 0.09)
+    assert sweep.cell_efficiency_pct(vdrain, -iout, 0.05, 1.8) < 0
+    assert sweep.cell_efficiency_pct(vdrain, iout, 0.0, 1.8) is None
+    with pytest.raises(rf.NoFigure):
+        sweep.cell_load(vdrain, 0j)
+
+
+def test_sweep_step_table():
+    from meas import sweep
+    columns = staircase()[0]
+    found, levels, rows = sweep.figures(columns)
+    lines = sweep.step_lines(levels, rows)
+    assert lines[0] == sweep.STEP_COLUMNS and len(lines) == 5
+    header = lines[0].split(",")
+    first, last = (dict(zip(header, line.split(","))) for line in (lines[1], lines[-1]))
+    assert float(last["main_load_re_ohm"]) == pytest.approx(72 * math.cos(math.pi / 6), abs=0.05)
+    assert float(last["main_load_im_ohm"]) == pytest.approx(36.0, abs=0.05)
+    assert float(first["main_load_im_ohm"]) == pytest.approx(20.0, abs=0.05)
+    assert float(last["peak_load_re_ohm"]) == pytest.approx(37.5, abs=0.05)
+    assert float(last["peak_load_im_ohm"]) == pytest.approx(0.0, abs=0.05)
+    assert float(last["main_de_pct"]) == pytest.approx(100 * 0.5 * 3.6 * 0.05 * math.cos(math.pi / 6) / (0.040 * 1.8), rel=3e-3)
+    assert float(last["peak_de_pct"]) == pytest.approx(100 * 0.5 * 1.5 * 0.04 / (0.020 * 1.8), rel=3e-3)
+    assert first["peak_de_pct"] == "none"
+    assert float(last["phase_deg"]) == pytest.approx(-90.0, abs=0.1)
 
 
 def test_sweep_worst_in_both_orders():
