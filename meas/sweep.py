@@ -130,6 +130,7 @@ def figures(columns, cycles=8):
     phases = [phase_deg(row["peak_iout"], row["main_iout"]) for row in rows]
     found["phase_backoff_deg"] = rf.at_backoff(pout, phases)
     found["phase_sat_deg"] = phases[-1]
+    found["phase_doherty_min_deg"], found["phase_doherty_max_deg"] = doherty_phase_range(phases, share)
     top = [20 * math.log10(row["main_vdrain_peak"]) for row, level in zip(rows, pout) if level >= pout[-1] - 6]
     found["main_flatness_db"] = max(top) - min(top)
     found["peak_on_dbm"] = rf.turn_on(drive, [row["peak_idc_ma"] for row in rows], [row["main_idc_ma"] for row in rows])
@@ -155,6 +156,14 @@ def step_lines(drive, rows):
                      f"{efficiency_text(row['main_de_pct'])},{efficiency_text(row['peak_de_pct'])},"
                      f"{phase_deg(row['peak_iout'], row['main_iout']):.2f}")
     return lines
+
+
+def doherty_phase_range(phases, share_pct, least_share=5.0):
+    """Least and greatest current phase over the steps where the peaking cell draws least_share % of the main's DC current or more."""
+    conducting = [phase for phase, part in zip(phases, share_pct) if part >= least_share]
+    if not conducting:
+        raise rf.NoFigure(f"the peaking cell never draws {least_share:.0f}% of the main's current")
+    return min(conducting), max(conducting)
 
 
 def write_steps(path, drive, rows):

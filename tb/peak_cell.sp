@@ -3,7 +3,7 @@ peaking cell alone: design load at peak, gate from 50 ohm through the splitter's
 .include $ROOT/spice/peak_cell.sp
 .include $ROOT/spice/bias_core.sp
 
-.param f0=915e6 drive_dbm=8.5 bias_current=160u
+.param f0=915e6 drive_dbm=14 bias_current=160u
 
 * supply through 0.2 ohm
 vsupply supply 0 {vdd}
@@ -14,6 +14,7 @@ ibias vdd vb_main {bias_current}
 xcore vb_main vb_peak 0 bias_core
 
 * rf from 50 ohm, 10 ns ramp, through a dc block and the splitter's low-pass branch
+* 14 dbm puts the 1.6 v on the gate that the peaking cell gets at full drive in the power stage
 brf rf_source 0 v = 0.632456*pow(10, drive_dbm/20)*min(time/10n, 1)*sin(2*pi*f0*time)
 rsource rf_source rf_in 50
 xdcblock rf_in split sky130_fd_pr__cap_mim_m3_1 w=101.7 l=101.7

@@ -272,6 +272,8 @@ def test_sweep_known_staircase():
     assert found["pwell_forward_v"] == pytest.approx(-0.1, abs=0.01)
     assert found["mim_peak_v"] == pytest.approx(4.5, abs=0.01)
     assert found["phase_backoff_deg"] == pytest.approx(-90.0, abs=0.5)
+    assert found["phase_doherty_min_deg"] == pytest.approx(-90.0, abs=0.5)
+    assert found["phase_doherty_max_deg"] == pytest.approx(-90.0, abs=0.5)
     assert found["peak_share_backoff_pct"] == pytest.approx(2.5, abs=0.05)
     assert found["peak_on_dbm"] == pytest.approx(-6 + 3 * 2.5 / (100 * 5 / 30 - 2.5), abs=0.01)
     assert found["main_flatness_db"] == pytest.approx(20 * math.log10(3.6 / 3.0), abs=0.01)
@@ -309,6 +311,14 @@ def test_sweep_step_table():
     assert float(last["peak_de_pct"]) == pytest.approx(100 * 0.5 * 1.5 * 0.04 / (0.020 * 1.8), rel=3e-3)
     assert first["peak_de_pct"] == "none"
     assert float(last["phase_deg"]) == pytest.approx(-90.0, abs=0.1)
+
+
+def test_doherty_phase_range_either_order():
+    from meas import sweep
+    assert sweep.doherty_phase_range([-150, -80, -95], [1, 6, 40]) == (-95, -80)
+    assert sweep.doherty_phase_range([-150, -95, -80], [1, 40, 6]) == (-95, -80)
+    with pytest.raises(rf.NoFigure):
+        sweep.doherty_phase_range([-150, -120], [1, 4.9])
 
 
 def test_sweep_worst_in_both_orders():
