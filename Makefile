@@ -2,10 +2,12 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 
-.PHONY: all cosim system logic reset test unit signoff pending clean
+.PHONY: all cosim layout plot system logic reset test unit signoff pending clean
+DRAWN := driver main_cell peak_cell
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LOGIC_OUT ?= build/logic
 
-all: cosim system
+all: cosim layout system
 
 cosim: $(COSIM)
 
@@ -16,7 +18,20 @@ $(COSIM): rtl/cal_sar_cosim.v rtl/cal_sar.sv
 	cd build/cosim && ngspice vlnggen -- --top-module cal_sar_cosim ../../rtl/cal_sar_cosim.v ../../rtl/cal_sar.sv
 	test -f $@
 
-system: cosim
+# magic goes on after a script error, so a missing netlist is the sign of one
+layout:
+	rm -rf build/layout
+	mkdir -p build
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
+	for cell in $(DRAWN); do \
+		test -f build/layout/$$cell.magic.spice || { grep -i error build/layout.log; exit 1; }; \
+		$(PYTHON) layout/merge.py $$cell spice/$$cell.sp build/layout/$$cell.magic.spice build/layout/$$cell.spice || exit 1; \
+	done
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py doc/core.png $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
+
+system: cosim layout
 	signoff sim signoff/dpa915.toml system --corner tt
 
 logic:
@@ -32,7 +47,7 @@ reset:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
