@@ -1,4 +1,4 @@
-# sizes, as in spice/main_cell.sp and spice/peak_cell.sp
+# class-e cell sizes
 set power(finger_w) 5
 set power(switch_l) 0.5
 set power(switch_fingers) 640
@@ -22,7 +22,7 @@ set peak(upper_res) {0.69 42}
 set peak(bias_res) {0.69 42}
 set peak(deep_res) {0.69 420}
 
-# sizes, as in spice/driver.sp
+# driver sizes
 set driver(cs_finger_w) 10
 set driver(cs_l) 0.15
 set driver(cs_fingers) 52
@@ -63,7 +63,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via stack from lower to upper metal over a box, each cut drawn by the kit's helper
+# via stack over a box
 proc vias {lower upper x1 y1 x2 y2} {
     set names {li m1 m2 m3 m4}
     for {set n [lsearch $names $lower]} {$n < [lsearch $names $upper]} {incr n} {
@@ -101,9 +101,8 @@ proc begin {cell} {
     select clear
 }
 
-# one finger group of a transistor: gates joined on m1 at top and bottom, drains on an m2 bar
-# above the middle, sources on an m2 bar below it, bars run out to both edges.
-# tie joins the guard ring to the sources.
+# one finger group, gates joined on m1 at both ends, drains and sources on m2 bars
+# tie puts the guard ring on the sources
 proc transistor {cell device w l nf {tie 1}} {
     global geometry
     lassign $geometry($device) pitch_one pitch_more offset rise pad
@@ -147,9 +146,8 @@ proc transistor {cell device w l nf {tie 1}} {
     return [list $edge [expr {$hw + $rise + 0.5}] $bar $inner $gate_pad $ring]
 }
 
-# column of finger groups with its drain trunk (m3) and gate trunk (m1) on the left
-# and its source trunk (m3) on the right. A row named as the diode of a mirror keeps
-# its drain and gate off the trunks, joined to each other and raised on m4 at its left.
+# stacked finger groups between their trunks
+# a mirror's diode row keeps its drain and gate off the trunks and rises on m4
 proc column {rows x y {body ""}} {
     set edge 0
     set height 0
@@ -192,7 +190,7 @@ proc column {rows x y {body ""}} {
     return [list $drain $gate $source $low $high $diode [list [expr {$ring_x - 0.115}] [expr {$ring_x + 0.115}]]]
 }
 
-# horizontal m2 buses, one a net, and vertical stubs that reach them from above or below
+# one m2 bus a net, reached by vertical stubs from above and below
 set bus_width 2.5
 set bus_pitch 4.0
 
@@ -257,8 +255,7 @@ proc drop {layer x1 x2 y net} {
     }
 }
 
-# mim capacitors of one net pair: bottom plates merged on m3, top plates joined by m4 straps
-# and a collector bar on the side of the channel
+# mim array of one net pair, bottom plates merged on m3, top plates strapped on m4
 proc capacitors {cell size x y side top_net bottom_net} {
     lassign $size w l count
     set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -304,7 +301,7 @@ proc capacitors {cell size x y side top_net bottom_net} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# res_high_po in straight segments chained by m1 at alternate ends; both ends reach the channel
+# res_high_po segments chained by m1 at alternate ends
 proc resistor {cell size x y side net_a net_b} {
     global res_segment
     lassign $size w l
@@ -352,7 +349,7 @@ proc resistor {cell size x y side net_a net_b} {
     return [expr {$x + ($count - 1)*$pitch + $w + 2.0}]
 }
 
-# the class-e cell: switch stack below the channel, upper switch over deep n-well, passives above
+# class-e cell, upper switch over deep n-well
 proc power_cell {cell sizes bias_a bias_b bias_top} {
     upvar #0 $sizes size
     global power stubs
@@ -372,7 +369,7 @@ proc power_cell {cell sizes bias_a bias_b bias_top} {
     rect m3 [lindex $source_u 0] $low [lindex $drain_l 1] $high
     pin middle m3 [expr {[lindex $source_u 1] + 1}] [expr {($low + $high)/2.0}]
 
-    # deep n-well with its n-tap ring, tapped on top
+    # deep n-well and its tap ring
     set well [list [expr {$x_upper - $edge - 3}] [expr {$low - 3}] [expr {$x_upper + $edge + 3}] [expr {$high + 3}]]
     box values {*}[lmap v $well {set v ${v}um}]
     sky130::mvdeep_nwell_draw
@@ -411,8 +408,7 @@ proc power_cell {cell sizes bias_a bias_b bias_top} {
     save $cell
 }
 
-# a lone transistor below the channel: gate up on m1 from its top bar, drain and source
-# carried out on m2 to m3 stubs at its sides
+# lone transistor below the channel
 proc single {unit size x y gate drain source} {
     lassign $size edge height bar inner gate_pad
     place $unit $x $y
@@ -426,8 +422,7 @@ proc single {unit size x y gate drain source} {
     return [expr {$x + $edge + 3}]
 }
 
-# the cascode driver: enable inverters, cascode beside the common source with its mirror
-# diode in the middle of the common source's column, passives above the channel
+# cascode driver, the mirror's diode amid the common source fingers
 proc driver_cell {cell} {
     upvar #0 driver size
     global stubs
@@ -503,7 +498,7 @@ cd $out_dir
 driver_cell driver
 power_cell main_cell main vb gb gb
 power_cell peak_cell peak vb g vb
-# flat extraction for simulation, capacitance only, as the sign-off extracts
+# flat extraction, capacitance only, for simulation
 foreach cell {driver main_cell peak_cell} {
     load $cell
     gds write $cell.gds

@@ -5,7 +5,7 @@ import klayout.lay as lay
 
 colours = {(64, 20): 0x88cc88, (65, 20): 0x44aa44, (66, 20): 0xcc4444, (67, 20): 0xaa66cc,
            (68, 20): 0x4466dd, (69, 20): 0xdd8833, (70, 20): 0x33aaaa, (71, 20): 0xcccc33,
-           (89, 44): 0x885522, (12, 0): 0x666666}
+           (89, 44): 0x885522}
 
 output, *inputs = sys.argv[1:]
 view = lay.LayoutView()
@@ -24,7 +24,6 @@ for path in inputs:
     target.copy_tree(cell)
     top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
     x += box.width() + 20
-index = view.load_layout(layout, True) if False else None
 view.show_layout(layout, True)
 view.clear_layers()
 for (number, datatype), colour in colours.items():
@@ -37,4 +36,4 @@ for (number, datatype), colour in colours.items():
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.zoom_fit()
-view.save_image(output, 1600, 700)
+view.save_image(output, 1500, 560)
