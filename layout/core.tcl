@@ -111,6 +111,9 @@ proc transistor {cell device w l nf {tie 1}} {
     dict set params l $l
     dict set params nf $nf
     dict set params viagr 100
+    # m1 only on the half of each strip that its bar needs, against drain to source coupling
+    dict set params viadrn -48
+    dict set params viasrc +48
     generate $cell $device $params
     set p [expr {$nf > 1 ? $pitch_more : $pitch_one}]
     set half [expr {$nf*$p/2.0}]
