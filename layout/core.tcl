@@ -379,9 +379,8 @@ proc power_cell {cell sizes bias_a bias_b bias_top} {
     set ring [expr {[lindex $well 3] + 0.03}]
     vias li m1 [expr {$x_upper - 5}] [expr {$ring - 0.085}] [expr {$x_upper + 5}] [expr {$ring + 0.085}]
 
-    set nets [list vss g $bias_a d middle upper_gate deep_well vdd]
+    set nets [list vss g $bias_a d upper_gate deep_well vdd]
     if {$bias_b ni $nets} {lappend nets $bias_b}
-    set nets [lsearch -all -inline -not $nets middle]
     set base [expr {[lindex $well 3] + 4}]
     set top [channel $nets $base]
 
@@ -501,6 +500,7 @@ cd $out_dir
 driver_cell driver
 power_cell main_cell main vb gb gb
 power_cell peak_cell peak vb g vb
+
 # flat extraction, capacitance only, for simulation
 foreach cell {driver main_cell peak_cell} {
     load $cell
