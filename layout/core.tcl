@@ -4,7 +4,7 @@ set power(switch_l) 0.5
 set power(switch_fingers) 640
 set power(switch_rows) 8
 
-set main(shunt) {34.6 34.6 1}
+set main(shunt) {30.6 30.6 1}
 set main(coupling) {15.8 15.8 1}
 set main(gate_cap) {122.5 122.5 1}
 set main(bias_cap) {58 58 4}
@@ -13,7 +13,7 @@ set main(upper_res) {0.69 42}
 set main(bias_res) {2 12.3}
 set main(deep_res) {0.69 420}
 
-set peak(shunt) {22.3 22.3 1}
+set peak(shunt) {16.5 16.5 1}
 set peak(coupling) {15.8 15.8 1}
 set peak(gate_cap) {122.5 122.5 1}
 set peak(bias_cap) {50 50 2}

@@ -10,8 +10,10 @@ xdrvinputcoil drv_gate drv_bias coil l=22.5n
 * 13.4 nH, resonates the drain and match capacitance and feeds the dc
 xdrvfeedcoil vdd drv_drain coil l=13.4n
 xsplitter drv_out g_main g_peak gb_main vss splitter
-xmain g_main gb_main vb_main d_main vdd vss main_cell
-xpeak g_peak vb_peak d_peak vdd vss peak_cell
+xmain g_main gb_main vb_main d_main main_middle main_deep vdd vss main_cell
+xpeak g_peak vb_peak d_peak peak_middle peak_deep vdd vss peak_cell
+xmainwells main_middle main_deep vss cell_wells
+xpeakwells peak_middle peak_deep vss cell_wells
 xcombiner d_main d_peak rf_out vdd vss combiner
 
 * bias loop
@@ -30,11 +32,6 @@ xbuf0 d0 vss vss vdd vdd c0 sky130_fd_sc_hd__buf_2
 xbufdone ddone vss vss vdd vdd cal_done sky130_fd_sc_hd__buf_4
 
 * estimated wire loads
-cw_drv drv_out vss 40f
-cw_gmain g_main vss 60f
-cw_gpeak g_peak vss 60f
-cw_dmain d_main vss 120f
-cw_dpeak d_peak vss 120f
 cw_out rf_out vss 80f
 cw_vbm vb_main vss 30f
 cw_sense sense vss 10f

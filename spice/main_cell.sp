@@ -1,5 +1,5 @@
 * main class-e cell
-.subckt main_cell g gb vb d vdd vss
+.subckt main_cell g gb vb d middle deep_well vdd vss
 
 * switch stack, 640 fingers of 5 um each
 * 3.2 mm a device: two in series near 8 ohm on, 15 dbm into 40 ohm at 1.8 v
@@ -7,11 +7,9 @@ xlower middle g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=640 ad=464 
 xupper d upper_gate middle middle sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=640 ad=464 as=465.45 pd=3385.6 ps=3396.18
 
 * isolated p-well of the upper switch
-* p-well junction, the kit's rf model: the junction without the 1e-9 ohm series resistance
-* that made transients a hundred times slower, and about 70 ohm of p-well spreading resistance
-xwell middle deep_well sky130_fd_pr__model__parasitic__rf_diode_pw2dn area=4800 perim=280
-* deep n-well 10240 um2 to the substrate, 200 kohm so that it can float up with the p-well
-xdeep vss deep_well sky130_fd_pr__model__parasitic__diode_ps2dn area=10240 perim=512
+* Its two well junctions sit beside the cell (cell_wells), because the layout's extraction
+* has no device for them. middle and deep_well are ports for that reason.
+* 200 kohm lets the deep n-well float up with the p-well
 xdeepres vdd deep_well vss sky130_fd_pr__res_high_po w=0.69 l=420
 
 * upper gate at vdd through 20 kohm, coupled to the drain
@@ -21,9 +19,10 @@ xupperres vdd upper_gate vss sky130_fd_pr__res_high_po w=0.69 l=42
 xcoupling d upper_gate sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xgatecap upper_gate vss sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
 
-* class-e shunt to vdd, 2.4 pf of the 3.5 pf c1
+* class-e shunt to vdd, 1.9 pf of the 4.4 pf c1
 * referenced to vdd so that it sees the drain swing less the supply
-xshunt d vdd sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6
+* 0.52 pf less than the schematic's first value: the drawn drain wiring (drain_wiring) less its 0.12 pf estimate
+xshunt d vdd sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6
 
 * gate bias, 2.2 kohm into 27 pf
 xbiasres vb gb vss sky130_fd_pr__res_high_po w=2 l=12.3

@@ -19,7 +19,8 @@ brf rf_source 0 v = 0.632456*pow(10, drive_dbm/20)*min(time/10n, 1)*sin(2*pi*f0*
 rsource rf_source rf_in 50
 xgatecap rf_in g sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
 xgatecoil g gb coil l=5.78n
-xmain g gb vb_main d vdd 0 main_cell
+xmain g gb vb_main d middle deep_well vdd 0 main_cell
+xwells middle deep_well 0 cell_wells
 
 * feed and design load
 * the combiner's main branch, then r_l less j r_l, as the combiner presents it at peak
@@ -28,13 +29,9 @@ xbranch d branch coil l=10n
 xblock branch load sky130_fd_pr__cap_mim_m3_1 w=43.4 l=43.4
 rload load 0 40
 
-* estimated wire loads
-cw_g g 0 60f
-cw_d d 0 120f
-
 .control
 set num_threads=1
-save i(vsupply) v(supply) v(d) v(load) v(g) v(xmain.middle) v(xmain.upper_gate)
+save i(vsupply) v(supply) v(d) v(load) v(g) v(middle) v(xmain.upper_gate)
 tran 5p 40n 0 10p
 
 * last ten cycles, phasors with a cosine reference
@@ -58,11 +55,11 @@ let load_im_ohm = imag(drain/branch)
 let idd_ma = -supply_a*1e3
 
 * device stress
-let upper_vds = v(d) - v(xmain.middle)
+let upper_vds = v(d) - v(middle)
 let on = v(d) lt 0.5
-let upper_vgs = (v(xmain.upper_gate) - v(xmain.middle))*on + 9*(1 - on)
+let upper_vgs = (v(xmain.upper_gate) - v(middle))*on + 9*(1 - on)
 meas tran drain_peak_v max v(d) from=29.071n to=40n
-meas tran lower_vds_v max v(xmain.middle) from=29.071n to=40n
+meas tran lower_vds_v max v(middle) from=29.071n to=40n
 meas tran upper_vds_v max upper_vds from=29.071n to=40n
 meas tran upper_vgs_on_v min upper_vgs from=29.071n to=40n
 meas tran gate_peak_v max v(g) from=29.071n to=40n

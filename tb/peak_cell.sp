@@ -20,7 +20,8 @@ rsource rf_source rf_in 50
 xdcblock rf_in split sky130_fd_pr__cap_mim_m3_1 w=101.7 l=101.7
 xgatecoil split g coil l=3.33n
 xgatecap g 0 sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
-xpeak g vb_peak d vdd 0 peak_cell
+xpeak g vb_peak d middle deep_well vdd 0 peak_cell
+xwells middle deep_well 0 cell_wells
 
 * feed and design load
 * the combiner's peaking branch, then r_l plus j r_l, as the combiner presents it at peak
@@ -29,13 +30,9 @@ xbranch d branch sky130_fd_pr__cap_mim_m3_1 w=50.3 l=50.3
 xcommon branch load coil l=6.96n
 rload load 0 40
 
-* estimated wire loads
-cw_g g 0 60f
-cw_d d 0 120f
-
 .control
 set num_threads=1
-save i(vsupply) v(supply) v(d) v(load) v(g) v(xpeak.middle) v(xpeak.upper_gate)
+save i(vsupply) v(supply) v(d) v(load) v(g) v(middle) v(xpeak.upper_gate)
 tran 5p 40n 0 10p
 
 * last ten cycles, phasors with a cosine reference
@@ -59,11 +56,11 @@ let load_im_ohm = imag(drain/branch)
 let idd_ma = -supply_a*1e3
 
 * device stress
-let upper_vds = v(d) - v(xpeak.middle)
+let upper_vds = v(d) - v(middle)
 let on = v(d) lt 0.5
-let upper_vgs = (v(xpeak.upper_gate) - v(xpeak.middle))*on + 9*(1 - on)
+let upper_vgs = (v(xpeak.upper_gate) - v(middle))*on + 9*(1 - on)
 meas tran drain_peak_v max v(d) from=29.071n to=40n
-meas tran lower_vds_v max v(xpeak.middle) from=29.071n to=40n
+meas tran lower_vds_v max v(middle) from=29.071n to=40n
 meas tran upper_vds_v max upper_vds from=29.071n to=40n
 meas tran upper_vgs_on_v min upper_vgs from=29.071n to=40n
 meas tran gate_peak_v max v(g) from=29.071n to=40n

@@ -20,8 +20,10 @@ xcore vb_main vb_peak 0 bias_core
 rsource rf_in 0 50
 
 xsplitter rf_in g_main g_peak gb_main 0 splitter
-xmain g_main gb_main vb_main d_main vdd 0 main_cell
-xpeak g_peak vb_peak d_peak vdd 0 peak_cell
+xmain g_main gb_main vb_main d_main main_middle main_deep vdd 0 main_cell
+xpeak g_peak vb_peak d_peak peak_middle peak_deep vdd 0 peak_cell
+xmainwells main_middle main_deep 0 cell_wells
+xpeakwells peak_middle peak_deep 0 cell_wells
 xcombiner d_main d_peak rf_out vdd 0 combiner
 
 * the 50 ohm load carries the test signal
@@ -29,10 +31,6 @@ vtest test 0 dc 0 ac 1
 rload test rf_out 50
 
 * estimated wire loads
-cw_gmain g_main 0 60f
-cw_gpeak g_peak 0 60f
-cw_dmain d_main 0 120f
-cw_dpeak d_peak 0 120f
 cw_out rf_out 0 80f
 
 * the combiner's 50.3 um peaking branch mim as the kit sizes it at this corner
@@ -41,7 +39,7 @@ cw_out rf_out 0 80f
 .control
 set num_threads=1
 op
-print v(vb_main) v(vb_peak) v(d_peak) v(xpeak.middle)
+print v(vb_main) v(vb_peak) v(d_peak) v(peak_middle)
 
 * branch current from the drop on the peaking branch mim, its value taken from the corner's mim parameters
 ac lin 41 815meg 1015meg

@@ -21,16 +21,14 @@ brf rf_source 0 v = 0.632456*pow(10, drive_dbm/20)*min(time/10n, 1)*sin(2*pi*f0*
 rsource rf_source rf_in 50
 
 xsplitter rf_in g_main g_peak gb_main 0 splitter
-xmain g_main gb_main vb_main d_main vdd 0 main_cell
-xpeak g_peak vb_peak d_peak vdd 0 peak_cell
+xmain g_main gb_main vb_main d_main main_middle main_deep vdd 0 main_cell
+xpeak g_peak vb_peak d_peak peak_middle peak_deep vdd 0 peak_cell
+xmainwells main_middle main_deep 0 cell_wells
+xpeakwells peak_middle peak_deep 0 cell_wells
 xcombiner d_main d_peak rf_out vdd 0 combiner
 rload rf_out 0 50
 
 * estimated wire loads
-cw_gmain g_main 0 60f
-cw_gpeak g_peak 0 60f
-cw_dmain d_main 0 120f
-cw_dpeak d_peak 0 120f
 cw_out rf_out 0 80f
 
 * fundamentals: output, input power, gates
@@ -49,7 +47,7 @@ alterparam drive_dbm = $drive
 reset
 * a reset clears the device currents from the save list, so it is given again on each pass
 save i(vsupply) v(supply) v(rf_in) v(rf_out) v(g_main) v(g_peak) v(gb_main) v(vdd) v(d_main) v(d_peak)
-+ v(xmain.middle) v(xmain.upper_gate) v(xmain.deep_well) v(xpeak.middle) v(xpeak.upper_gate) v(xpeak.deep_well)
++ v(main_middle) v(xmain.upper_gate) v(main_deep) v(peak_middle) v(xpeak.upper_gate) v(peak_deep)
 + v(xsplitter.split) v(xcombiner.main_branch) v(xcombiner.common) v(vb_main) v(vb_peak)
 + v(gmain_cos) v(gmain_sin) v(gpeak_cos) v(gpeak_sin) v(out_cos) v(out_sin) v(in_power)
 save @r.xcombiner.xmainfeed.r1[i] @r.xcombiner.xpeakfeed.r1[i] @r.xcombiner.xmainbranch.r1[i] @c.xcombiner.xpeakbranch.c1[i]
@@ -119,17 +117,17 @@ let main_idc_ma = main_idc*1e3
 let peak_idc_ma = peak_idc*1e3
 
 * device stress
-let main_upper_vds = v(d_main) - v(xmain.middle)
-let peak_upper_vds = v(d_peak) - v(xpeak.middle)
+let main_upper_vds = v(d_main) - v(main_middle)
+let peak_upper_vds = v(d_peak) - v(peak_middle)
 let main_on = v(d_main) lt 0.5
 let peak_on = v(d_peak) lt 0.5
-let main_upper_vgs = (v(xmain.upper_gate) - v(xmain.middle))*main_on + 9*(1 - main_on)
-let peak_upper_vgs = (v(xpeak.upper_gate) - v(xpeak.middle))*peak_on + 9*(1 - peak_on)
-let main_forward = v(xmain.middle) - v(xmain.deep_well)
-let peak_forward = v(xpeak.middle) - v(xpeak.deep_well)
-meas tran main_lower_vds_peak max v(xmain.middle) from=59.071n to=70n
+let main_upper_vgs = (v(xmain.upper_gate) - v(main_middle))*main_on + 9*(1 - main_on)
+let peak_upper_vgs = (v(xpeak.upper_gate) - v(peak_middle))*peak_on + 9*(1 - peak_on)
+let main_forward = v(main_middle) - v(main_deep)
+let peak_forward = v(peak_middle) - v(peak_deep)
+meas tran main_lower_vds_peak max v(main_middle) from=59.071n to=70n
 meas tran main_upper_vds_peak max main_upper_vds from=59.071n to=70n
-meas tran peak_lower_vds_peak max v(xpeak.middle) from=59.071n to=70n
+meas tran peak_lower_vds_peak max v(peak_middle) from=59.071n to=70n
 meas tran peak_upper_vds_peak max peak_upper_vds from=59.071n to=70n
 meas tran main_upper_vgs_on min main_upper_vgs from=59.071n to=70n
 meas tran peak_upper_vgs_on min peak_upper_vgs from=59.071n to=70n

@@ -30,10 +30,10 @@ set num_threads=1
 save v(rf_out) v(rf_in) v(rf_source) v(amplitude) i(vsupply) v(vdd) v(xdut.xcore.drv_out)
 save v(xdut.xcore.d_main) v(xdut.xcore.d_peak) v(xdut.xcore.g_main) v(xdut.xcore.g_peak) v(xdut.xcore.gb_main)
 save v(xdut.xcore.vb_main) v(xdut.xcore.vb_peak) v(xdut.xcore.idrv)
-save v(xdut.xcore.xmain.middle) v(xdut.xcore.xmain.upper_gate) v(xdut.xcore.xmain.deep_well)
-save v(xdut.xcore.xpeak.middle) v(xdut.xcore.xpeak.upper_gate) v(xdut.xcore.xpeak.deep_well)
+save v(xdut.xcore.main_middle) v(xdut.xcore.xmain.upper_gate) v(xdut.xcore.main_deep)
+save v(xdut.xcore.peak_middle) v(xdut.xcore.xpeak.upper_gate) v(xdut.xcore.peak_deep)
 save v(xdut.xcore.xsplitter.split) v(xdut.xcore.xcombiner.main_branch) v(xdut.xcore.xcombiner.common)
-save v(xdut.xcore.xdriver.gate) v(xdut.xcore.xdriver.drain) v(xdut.xcore.xdriver.cascode_gate) v(xdut.xcore.xdriver.bias)
+save v(xdut.xcore.drv_gate) v(xdut.xcore.drv_drain) v(xdut.xcore.xdriver.cascode_gate) v(xdut.xcore.drv_bias)
 save @r.xdut.xcore.xcombiner.xmainfeed.r1[i] @r.xdut.xcore.xcombiner.xpeakfeed.r1[i]
 save @r.xdut.xcore.xcombiner.xmainbranch.r1[i] @c.xdut.xcore.xcombiner.xpeakbranch.c1[i]
 tran 20p $&t_end 0 1n
@@ -46,22 +46,22 @@ let peak_iout = @c.xdut.xcore.xcombiner.xpeakbranch.c1[i]
 
 * device voltages
 let main_vdrain = v(xdut.xcore.d_main)
-let main_vds_lower = v(xdut.xcore.xmain.middle)
-let main_vds_upper = v(xdut.xcore.d_main) - v(xdut.xcore.xmain.middle)
-let main_vgs_upper = v(xdut.xcore.xmain.upper_gate) - v(xdut.xcore.xmain.middle)
-let main_pwell = v(xdut.xcore.xmain.middle) - v(xdut.xcore.xmain.deep_well)
+let main_vds_lower = v(xdut.xcore.main_middle)
+let main_vds_upper = v(xdut.xcore.d_main) - v(xdut.xcore.main_middle)
+let main_vgs_upper = v(xdut.xcore.xmain.upper_gate) - v(xdut.xcore.main_middle)
+let main_pwell = v(xdut.xcore.main_middle) - v(xdut.xcore.main_deep)
 let peak_vdrain = v(xdut.xcore.d_peak)
-let peak_vds_lower = v(xdut.xcore.xpeak.middle)
-let peak_vds_upper = v(xdut.xcore.d_peak) - v(xdut.xcore.xpeak.middle)
-let peak_vgs_upper = v(xdut.xcore.xpeak.upper_gate) - v(xdut.xcore.xpeak.middle)
-let peak_pwell = v(xdut.xcore.xpeak.middle) - v(xdut.xcore.xpeak.deep_well)
+let peak_vds_lower = v(xdut.xcore.peak_middle)
+let peak_vds_upper = v(xdut.xcore.d_peak) - v(xdut.xcore.peak_middle)
+let peak_vgs_upper = v(xdut.xcore.xpeak.upper_gate) - v(xdut.xcore.peak_middle)
+let peak_pwell = v(xdut.xcore.peak_middle) - v(xdut.xcore.peak_deep)
 
 * every mim of the rf path and the bias, across its plates
-let mim_driver_input = v(rf_in) - v(xdut.xcore.xdriver.gate)
-let mim_driver_output = v(xdut.xcore.xdriver.drain) - v(xdut.xcore.drv_out)
+let mim_driver_input = v(rf_in) - v(xdut.xcore.drv_gate)
+let mim_driver_output = v(xdut.xcore.drv_drain) - v(xdut.xcore.drv_out)
 let mim_driver_shunt = v(xdut.xcore.drv_out)
 let mim_driver_cascode = v(xdut.xcore.xdriver.cascode_gate)
-let mim_driver_bias = v(xdut.xcore.xdriver.bias)
+let mim_driver_bias = v(xdut.xcore.drv_bias)
 let mim_driver_reference = v(xdut.xcore.idrv)
 let mim_split_block = v(xdut.xcore.drv_out) - v(xdut.xcore.xsplitter.split)
 let mim_split_main = v(xdut.xcore.xsplitter.split) - v(xdut.xcore.g_main)
