@@ -75,6 +75,21 @@ def standard_cells(netlist):
     return "\n".join(found)
 
 
+def schematics(netlist, root):
+    """The project's own schematic of every subcircuit that a netlist defines, drawn cells included."""
+    names = re.findall(r"(?mi)^\.subckt\s+(\S+)", netlist)
+    if not names:
+        raise ngspice.SimulationFailed("the netlist defines no subcircuit")
+    found = []
+    for name in names:
+        path = os.path.join(root, "spice", f"{name}.sp")
+        try:
+            found.append(open(path).read())
+        except OSError:
+            raise ngspice.SimulationFailed(f"no schematic spice/{name}.sp for subcircuit {name}")
+    return "\n".join(found)
+
+
 def read_sparameters(path):
     try:
         text = open(path).read().split("\n")
@@ -103,7 +118,13 @@ def read_sparameters(path):
 def main():
     root, folder, vdd = os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"]
     top = ngspice.project_file("spice/dpa915.sp", root)
-    shared = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd,
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    # the schematic run takes every block from its schematic, drawn ones too
+    if "--schematic" in sys.argv[1:]:
+        netlist = os.path.join(folder, "schematics.spice")
+        with open(netlist, "w") as handle:
+            handle.write(schematics(open(os.environ["SIGNOFF_NETLIST"]).read(), root))
+    shared = dict(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, vdd=vdd,
                   top=top + "\n" + standard_cells(top), sources=SOURCES.replace("{vdd}", vdd))
     log = ngspice.run(CALIBRATE.format(**shared), folder, "calibrate")
     code = int(ngspice.value(log, "code"))

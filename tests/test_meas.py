@@ -356,3 +356,17 @@ def test_standard_cells_copied_and_missing(tmp_path, monkeypatch):
     assert found.startswith(".subckt sky130_fd_sc_hd__buf_4") and "w=2" in found and "buf_2" not in found
     with pytest.raises(ngspice.SimulationFailed):
         stability.standard_cells("xa a 0 0 v v y sky130_fd_sc_hd__inv_1\n")
+
+
+def test_schematics_replace_every_subcircuit(tmp_path):
+    from meas import ngspice, stability
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "main_cell.sp").write_text(".subckt main_cell d g\nxshunt d vdd cap w=30.6\n.ends\n")
+    (tmp_path / "spice" / "coil.sp").write_text(".subckt coil a b\nl1 a b 1n\n.ends\n")
+    extracted = "* extracted\n.subckt main_cell d g\nXm0 d g 0 0 nfet\nC1 d 0 0.6p\n.ends\n.SUBCKT coil a b\nl1 a b 1n\n.ends\n"
+    found = stability.schematics(extracted, str(tmp_path))
+    assert "w=30.6" in found and "Xm0" not in found and "l1 a b 1n" in found
+    with pytest.raises(ngspice.SimulationFailed):
+        stability.schematics(extracted + ".subckt driver a\n.ends\n", str(tmp_path))
+    with pytest.raises(ngspice.SimulationFailed):
+        stability.schematics("* no subcircuits\n", str(tmp_path))
