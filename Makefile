@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 
-.PHONY: all cosim layout plot system logic reset test unit signoff pending clean
+.PHONY: all cosim layout plot system logic reset test unit signoff pending crossed clean
 DRAWN := driver main_cell peak_cell
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LOGIC_OUT ?= build/logic
@@ -49,6 +49,22 @@ unit:
 
 signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# each block's shortest bench at the crossed corners, outside ci; one bench a job,
+# because runs of one bench share a run folder
+CROSSED_CORNERS := ss_cold_2v0 ff_hot_1v7 ss_hot_fast_passives ss_cold_fast_passives ff_cold_slow_passives ff_hot_slow_passives
+CROSSED_BENCHES := driver_stage power_stage main_cell_stage peak_cell_stage peak_off comparator_latch calibration
+
+crossed: cosim layout
+	rm -rf build/crossed
+	mkdir -p build/crossed
+	$(MAKE) -j3 $(foreach bench,$(CROSSED_BENCHES),build/crossed/$(bench).log)
+	@grep -h "^row \|failed at" build/crossed/*.log
+
+build/crossed/%.log:
+	@for corner in $(CROSSED_CORNERS); do \
+		signoff sim corners/crossed.toml $* --corner $$corner || echo "$* failed at $$corner"; \
+	done > $@ 2>&1
 
 pending:
 	@echo "open items (signoff/pending):"; cat signoff/pending
