@@ -72,3 +72,42 @@ Block benches held at 1.8 V
 
 Peaking branch impedance read with the typical MIM value
    The off-branch impedance was first computed with the peaking branch MIM at its typical 5.09 pF at every corner, which read 12.4 R_L at ss_hot where the corner's own MIM gives 11.0 R_L. The bench now takes the MIM's value from the corner's parameters.
+
+Class-E cell at its K-set point with a stacked switch
+   The main cell was resized to the K-set point for q = 1.3 (R_L 60 ohm, C1 1.74 pF with a 0.35 pF shunt MIM, 10.4 nH feed). With an ideal switch the same network reaches 3.2 x vdd and 72% at the drain with the q = 12 coils. With the transistor stack the single-cell bench gave 56.1% drain efficiency, 13.9 dBm and a 4.38 V drain peak, against 55.8%, 14.5 dBm and 3.56 V for the first-cut values. The stack's middle node carries about 5 pF, mostly the upper device's gate-source capacitance to its bypassed gate. It charges to about 1.3 V each time the lower switch opens, holds the drain off zero at turn-on and is dumped into the lower switch, about 7 to 9 mW a device. The first-cut values were kept.
+
+Upper gate coupled near 0.2
+   An upper-gate MIM of 1 to 3 pF with a coupling MIM of 0.5 to 2 pF gave 21 to 34% drain efficiency, and 10 pF with 1 to 3 pF gave 44 to 46%, against 48%. The upper gate follows its own source through its gate-source capacitance, and the coupling path adds 1 to 2 pF at the drain. The coupling stays near 0.05.
+
+Searched class-E cell
+   A search of the cell's load, shunt and feed found 59.3% drain efficiency at 41 + j30 ohm with a 1.1 pF shunt and an 11.2 nH feed. The extra branch reactance costs its coil loss in the combiner (power_stage back-off PAE 29.7% against 31.1%), and the shunt and feed part alone moved the tt sweep's back-off PAE by -0.04 points. A larger q, to shrink the branch coil, gave 42 to 48%. None was kept.
+
+Peaking bias at 0.05 of the main bias
+   vb_peak at 0.05 x vb_main cut the peaking cell's share at back-off at ff_cold from 14.5% to 12.4% and moved back-off PAE from 28.60% to 28.55%. The turn-on is set by the gate swing more than by the bias, so 0.1 x vb_main stays.
+
+Splitter search on the schematic
+   Five splitter values in power_stage gave at most 0.2 points of back-off PAE for 0.17 dB less saturated output, so the splitter was left as it was.
+
+Branch currents lost after a reset
+   In a control loop, ``reset`` drops device currents from the save list. A ``let`` of such a vector then held one point and the measures read zero. The power stage bench gives the save list again on each pass.
+
+Bare diode model in a cell
+   signoff writes every line of a cell as a subcircuit call, so a ``d`` line naming a .model failed as an unknown subcircuit. The p-well junction uses the kit's rf_diode_pw2dn subcircuit, which wraps the junction without the 1e-9 ohm series resistance and adds the p-well's spreading resistance.
+
+Well diodes inside the drawn cells
+   signoff's LVS counts the kit's ps2dn and pw2dn diodes of a cell schematic as devices, and Magic's extraction has no device for either (it gives the p-well over deep n-well and the deep n-well over substrate as linear capacitance), so LVS of both cells failed. The diodes moved beside each cell (cell_wells, at the drawn areas), with middle and deep_well made ports. The extraction's linear copy of the junctions stays, so their depletion capacitance is counted twice.
+
+Extraction one transistor a finger
+   Magic writes every gate finger as a device, 1301 devices a cell, and power_stage took over 7 CPU-minutes for the first of its five drive levels, against 3.4 s for all five on the schematic. The fingers of each transistor are merged into one device with nf fingers and summed junctions (layout/merge.py), which signoff checks against the schematic and Magic's capacitance. power_stage then takes 6.9 s.
+
+Magic's own device merge
+   ``ext2spice merge conservative`` wrote M=640 with per-finger junction areas on one switch and summed areas on the other, so one switch's junctions would have been 640 times too large. The merge is done on the unmerged extraction instead.
+
+Driver pfet sources off vdd
+   The source stub of the enable pfets started 25 nm above the via on the source bar, and LVS found the sources open. The stub now starts at the bar's far edge.
+
+Drain metal over the whole strip
+   Metal over the full height of every source and drain strip gave 546 fF of drain-to-middle coupling between neighbouring strips, and 917 and 852 fF of drain wiring in the two cells. Metal only on the half that each bar needs brought it to 640 and 575 fF.
+
+Crossing stubs in the first driver floorplan
+   The cascode's drain stub crossed the last inverter's supply stub. The script's crossing check stopped the build, and the inverters moved to the right of the supply capacitors.
