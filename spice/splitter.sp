@@ -2,18 +2,24 @@
 .subckt splitter in g_main g_peak gb_main vss
 
 * input match and dc block
-* the two branches load the input near 8 - j20 ohm; the shunt coil and the block lift it to 50 ohm
-xinputcoil in vss coil l=3.96n
-xblock in split sky130_fd_pr__cap_mim_m3_1 w=101.7 l=101.7
+* the branches load the split node near 6 - j11 ohm; the block and the shunt coil lift it to 40 ohm
+* 40 ohm rather than 50: the saturated driver delivers 8% more power into it
+xinputcoil in vss coil l=3.18n
+* 28.9 pf, -j6 ohm
+xblock in split sky130_fd_pr__cap_mim_m3_1 w=120 l=120
 
 * high-pass branch to the main gate
-* 1.36 pf and 5.78 nh, returned through gb's 27 pf, put 1 v on the 460 ohm || 5.3 pf gate,
-* leading the peaking gate by 88 degrees
-xmaincap split g_main sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
-xmaincoil g_main gb_main coil l=5.78n
+* The drawn gate is 450 ohm || 5.7 pf at full drive, 0.56 pf of it extracted wiring.
+* 4.97 nh less gb's 27 pf (+j22 ohm) over-tunes it, and 1.65 pf in series
+* puts 1.0 v on it at full drive, 100 degrees ahead of the peaking gate.
+xmaincap split g_main sky130_fd_pr__cap_mim_m3_1 w=28.57 l=28.57
+xmaincoil g_main gb_main coil l=4.97n
 
 * low-pass branch to the peaking gate
-* 3.33 nh and 0.33 pf with the 300 ohm || 4.7 pf gate put 1.7 v on it, 4.8 db over the main gate
-xpeakcoil split g_peak coil l=3.33n
-xpeakcap g_peak vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+* The drawn gate is 300 ohm || 5.0 pf at full drive, 0.56 pf of it extracted wiring, so little
+* shunt mim is left. 3.32 nh against it puts 1.45 v on the gate at ss_hot (1.6 v at tt),
+* 3 to 4 db over the main gate.
+xpeakcoil split g_peak coil l=3.32n
+* 0.2 pf
+xpeakcap g_peak vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends splitter
