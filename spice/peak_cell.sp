@@ -25,7 +25,7 @@ xgatecap upper_gate vss sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
 xshunt d vdd sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 
 * gate bias, 20 kohm from vb_peak bypassed by 10 pf
-* vb_peak comes from a 36 kohm divider tap, which the gate's rf would otherwise swing by 0.8 v
+* vb_peak comes from an 84 kohm divider tap, which the gate's rf would otherwise swing by 0.8 v
 xbiasres vb g vss sky130_fd_pr__res_high_po w=0.69 l=42
 xbiascap vb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
 
