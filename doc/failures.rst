@@ -111,3 +111,12 @@ Drain metal over the whole strip
 
 Crossing stubs in the first driver floorplan
    The cascode's drain stub crossed the last inverter's supply stub. The script's crossing check stopped the build, and the inverters moved to the right of the supply capacitors.
+
+Splitter tuned on the schematic gates
+   The extraction puts about 0.56 pF of drawn wiring on each power gate, where the schematics carried a 60 fF estimate. The main gate and its shunt coil form a tank with a Q near 6, so the splitter tuned on the schematics left the main gate at 0.54 V and -62 degrees in place of 1.01 V and -94 degrees, and the stage gave 15.95 dBm and 33.9% against 16.9 dBm and 36.3% at tt (power_stage). Retuning the main coil alone moved the gate phase by about 13 degrees a 0.1 nH. Both branches and the input match were sized again together from the drawn gates' large-signal impedances.
+
+Splitter on a steep slope
+   The first retune against the drawn gates put both branches near resonance at about 6 - j11 ohm at the split node. It gave 25.7% back-off PAE at ss_hot, but with the MIMs at their low corner the main gate swung to -154 degrees and the stage gave 11.4 dBm and 1.4% PAE at 11 dBm (power_stage at ss, 1.7 V, 85 C, passives low, a crossed corner). The main branch's MIM spread of about 11% moves its phase by about 17 degrees either way, and that cannot be removed with a MIM-coupled bias bypass in the branch. The final splitter lowers the main branch's loaded Q (72 - j32 ohm in place of 34 - j45 ohm) and centres its phase between the MIM corners (-70 degrees at ss_hot, -105 degrees with low MIMs). The stage then gives 15.9 dBm and 27.0% at that crossed corner, for 1.4 to 2.4 points of back-off PAE at the locked corners.
+
+Splitter trials between the two
+   Two intermediate sets (input coil 2.92 and 3.26 nH, block 26.3 and 44.8 pF, main MIM 2.26 and 1.70 pF, main coil 4.93 and 5.30 nH, peaking coil 3.49 and 3.12 nH) left the phase window centred too far lagging: -132 and -116 degrees with low MIMs, 13.8% and 23.3% PAE there.
