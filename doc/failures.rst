@@ -120,3 +120,6 @@ Splitter on a steep slope
 
 Splitter trials between the two
    Two intermediate sets (input coil 2.92 and 3.26 nH, block 26.3 and 44.8 pF, main MIM 2.26 and 1.70 pF, main coil 4.93 and 5.30 nH, peaking coil 3.49 and 3.12 nH) left the phase window centred too far lagging: -132 and -116 degrees with low MIMs, 13.8% and 23.3% PAE there.
+
+Gate swings of the first retune
+   With the main gate driven to 1.2 V the splitter's power went to the main gate and its coil, the peaking gate got 1.2 V and saturated output at ss_hot fell to 14.05 dBm. With the main gate at 0.87 V the main cell no longer saturated at back-off, and back-off PAE at ss_hot fell to 22.7%. A gate phase set for exactly -90 degrees of drain current cost 0.12 dB of output and 2 points of peak PAE against a lagging one, and a 70 ohm input cost 0.8 dB, because the saturated driver delivers less power into a higher load. The old splitter with the peaking bias at 0.3 of the main bias let the peaking cell draw 30% of the main's current at back-off (21.0% back-off PAE at ss_hot). The main gate stays near 1.0 V, the input near 40 ohm, and the bias was raised only with the retuned splitter.
