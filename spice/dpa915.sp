@@ -3,7 +3,12 @@
 .subckt dpa915_core rf_in rf_out vdd vss iref clk rst_n cal_done cmp d5 d4 d3 d2 d1 d0 ddone
 
 * rf chain
-xdriver rf_in drv_out cal_done idrv vdd vss driver
+xdriver rf_in drv_gate drv_bias drv_drain drv_out cal_done idrv vdd vss driver
+* driver coils, outside the drawn core
+* 22.5 nh shunt arm of the input match, tunes out the gate capacitance
+xdriverinput drv_gate drv_bias coil l=22.5n
+* 13.4 nh feed, resonates the drain and match capacitance
+xdriverfeed vdd drv_drain coil l=13.4n
 xsplitter drv_out g_main g_peak gb_main vss splitter
 xmain g_main gb_main vb_main d_main vdd vss main_cell
 xpeak g_peak vb_peak d_peak vdd vss peak_cell

@@ -1,5 +1,5 @@
 * class-ab cascode driver
-.subckt driver in out en ibias vdd vss
+.subckt driver in gate bias drain out en ibias vdd vss
 
 * enable buffer for the cascode gate
 * minimum inverter, drives one gate
@@ -28,11 +28,9 @@ xbiasres ibias bias vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 * 5 pF, rf ground at the cold end of the input coil
 xbiascap bias vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 m=3
 
-* input match, series mim and shunt coil to the bias node
+* input match, series mim here, shunt coil from gate to bias outside the core
 * 1.1 pF series arm of the high-pass match to 50 ohm
 xinputcap in gate sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9
-* 22.5 nH shunt arm, tunes out the gate capacitance
-xinputcoil gate bias coil l=22.5n
 
 * common source under common gate
 * about 35 mA peak at full drive, 52 fingers of 10 um
@@ -40,9 +38,7 @@ xcommonsource mid gate vss vss sky130_fd_pr__nfet_01v8 w=520 l=0.15 nf=52 ad=75.
 * twice the common source width for the same peak in thick oxide, shortest length for the lowest knee
 xcascode drain cascode_gate mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1060 l=0.5 nf=106 ad=153.7 as=156.6 pd=1091 ps=1111
 
-* output match, feed coil and series mim into about 50 ohm
-* 13.4 nH, resonates the drain and match capacitance and feeds the dc
-xfeedcoil vdd drain coil l=13.4n
+* output match, series mim into about 50 ohm, feed coil from vdd to drain outside the core
 * 2.7 pF series arm, about 115 ohm at the drain for 11 dbm, blocks the dc
 xoutputcap drain out sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=2
 * 0.5 pF, trims the match and rolls off the harmonics

@@ -18,12 +18,14 @@ vinput rf_in 0 dc 0 portnum 1 z0 50
 bsource 0 rf_in i = {drive/50}*min(time/10n, 1)*sin(2*pi*915e6*time)
 voutput out 0 dc 0 portnum 2 z0 50
 
-xdriver rf_in out en ibias vdd 0 driver
+xdriver rf_in gate bias drain out en ibias vdd 0 driver
+xinputcoil gate bias coil l=22.5n
+xfeedcoil vdd drain coil l=13.4n
 
 * fundamental of the output, stress on both devices
 bcosine cosine 0 v = v(out)*cos(2*pi*915e6*time)
 bsine sine 0 v = v(out)*sin(2*pi*915e6*time)
-bcascode cascode_vds 0 v = v(xdriver.drain) - v(xdriver.mid)
+bcascode cascode_vds 0 v = v(drain) - v(xdriver.mid)
 
 .control
 set num_threads=1
