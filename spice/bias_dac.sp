@@ -12,48 +12,51 @@ xcopy pref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12.8 l=16 nf=1 ad=3.712 a
 * lvt because the standard pfet needs 1.2 V of gate drive at l=4
 xref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
-* driver bias, 10 uA
-xdrive idrv pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 nf=5 ad=2.175 as=2.175 pd=16.74 ps=16.74
+* driver bias, 40 ua, enough to charge its bias nodes within 0.4 us of cal_done
+xdrive idrv pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=4 nf=20 ad=7.25 as=7.975 pd=55.8 ps=61.38
 
-* base current, 68 lsb = 0.68 of nominal, always steered out
-xbase sbase pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=136 l=4 nf=68 ad=19.72 as=20.3 pd=155.72 ps=160.3
-xbaseon idac vss sbase vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=0.5 nf=34 ad=9.86 as=10.44 pd=77.86 ps=82.44
+* base current, 65 fingers of 1.6 ua = 104 ua at code 0, always steered out
+xbase sbase pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=130 l=4 nf=65 ad=19.14 as=19.14 pd=151.1 ps=151.1
+xbaseon idac vss sbase vdd sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 nf=26 ad=9.425 as=10.15 pd=72.54 ps=78.12
 
-* binary sources, 1.6 uA a 2 um finger, one instance a bit
-xs5 s5 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86
-xs4 s4 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-xs3 s3 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xs2 s2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xs1 s1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xs0 s0 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* binary sources, 2.4 ua a 3 um finger, one instance a bit
+* The lsb is 1.5 of the base finger so that codes 2 to 61 span 0.68 to 1.56 of the
+* nominal 160 ua, the corner spread and 4 sigma of replica mismatch.
+xs5 s5 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9
+xs4 s4 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xs3 s3 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xs2 s2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xs1 s1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xs0 s0 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* steering pairs, half the source width so every source sees the same drop
-xon5 idac n5 s5 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-xoff5 vss c5 s5 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-xon4 idac n4 s4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xoff4 vss c4 s4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xon3 idac n3 s3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xoff3 vss c3 s3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xon2 idac n2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xoff2 vss c2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xon1 idac n1 s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoff1 vss c1 s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xon0 idac n0 s0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff0 vss c0 s0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* steering pairs, thick oxide because their gates swing the whole supply
+* half the source width so every source sees the same drop
+xon5 idac n5 s5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xoff5 vss c5 s5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xon4 idac n4 s4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xoff4 vss c4 s4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xon3 idac n3 s3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xoff3 vss c3 s3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xon2 idac n2 s2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xoff2 vss c2 s2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xon1 idac n1 s1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoff1 vss c1 s1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xon0 idac n0 s0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xoff0 vss c0 s0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* bit inverters for the steering gates
-xip5 n5 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin5 n5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xip4 n4 c4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin4 n4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xip3 n3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin3 n3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xip2 n2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin2 n2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xip1 n1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin1 n1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xip0 n0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin0 n0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* bit inverters for the steering gates, thick oxide on the full supply
+xip5 n5 c5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin5 n5 c5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xip4 n4 c4 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin4 n4 c4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xip3 n3 c3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin3 n3 c3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xip2 n2 c2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin2 n2 c2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xip1 n1 c1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin1 n1 c1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xip0 n0 c0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin0 n0 c0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate line to the target mirror, carries no dc current
 xvbn iref vbn vss sky130_fd_pr__res_high_po w=0.69 l=20 m=1
