@@ -1,100 +1,121 @@
-driver bench
+driver bench: the driver into the splitter and both cells with their bias, as in the product
 .include $ROOT/spice/coil.sp
 .include $ROOT/spice/driver.sp
+.include $ROOT/spice/splitter.sp
+.include $ROOT/spice/main_cell.sp
+.include $ROOT/spice/peak_cell.sp
+.include $ROOT/spice/combiner.sp
+.include $ROOT/spice/bias_core.sp
 
 * emf peak of the 50 ohm source, 0.632 V is 0 dBm available
-.param drive=0.632
-.param enable_time=60n
+.param drive=0.632 enable=1
 
-* supply, bias and enable through the kit buffer that drives cal_done
+* supply through 0.2 ohm
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
-ibias 0 ibias dc 10u
-venable done 0 dc {vdd} pwl(0 0 {enable_time} 0 {enable_time+2n} {vdd})
+
+* driver bias as the dac's mirror gives it, the cells' bias core at its nominal 160 ua
+idriverbias vdd ibias 40u
+icorebias vdd vb_main 160u
+xcore vb_main vb_peak 0 bias_core
+
+* enable through the kit buffer that drives cal_done
+venable done 0 {enable*vdd}
 xenable done 0 0 vdd vdd en sky130_fd_sc_hd__buf_4
 
-* the ports are 50 ohm in every analysis, the rf source enters as its norton current
-vinput rf_in 0 dc 0 portnum 1 z0 50
-bsource 0 rf_in i = {drive/50}*min(time/10n, 1)*sin(2*pi*915e6*time)
-voutput out 0 dc 0 portnum 2 z0 50
+* rf from 50 ohm, 10 ns ramp
+brf rf_source 0 v = drive*min(time/10n, 1)*sin(2*pi*915e6*time)
+rsource rf_source rf_in 50
 
 xdriver rf_in gate bias drain out en ibias vdd 0 driver
 xinputcoil gate bias coil l=22.5n
 xfeedcoil vdd drain coil l=13.4n
 
-* fundamental of the output, stress on both devices
-bcosine cosine 0 v = v(out)*cos(2*pi*915e6*time)
-bsine sine 0 v = v(out)*sin(2*pi*915e6*time)
-bcascode cascode_vds 0 v = v(drain) - v(xdriver.mid)
+xsplitter out g_main g_peak gb_main 0 splitter
+xmain g_main gb_main vb_main d_main vdd 0 main_cell
+xpeak g_peak vb_peak d_peak vdd 0 peak_cell
+xcombiner d_main d_peak rf_out vdd 0 combiner
+rload rf_out 0 50
+
+* estimated wire loads of the top level
+cw_drv out 0 40f
+cw_gmain g_main 0 60f
+cw_gpeak g_peak 0 60f
+cw_dmain d_main 0 120f
+cw_dpeak d_peak 0 120f
+cw_out rf_out 0 80f
+
+.csparam supply_volts={vdd}
 
 .control
 set num_threads=1
-save out cosine sine cascode_vds xdriver.mid xdriver.cascode_gate vsupply#branch
 
-* windows of whole carrier cycles, off before the enable edge and on once the bias has settled
+* 36 whole carrier cycles ending 200 ns in, the bias settled from the operating point
 let period = 1/915e6
-let off_start = 58n - 18*period
-let off_stop = 58n
-let on_start = 300n - 36*period
-let on_stop = 300n
+let stop = 200n
+let start = stop - 36*period
 
-* full drive, enable rising at 60 ns
-tran 5p 300n 0 10p
-meas tran off_cosine integ v(cosine) from=$&off_start to=$&off_stop
-meas tran off_sine integ v(sine) from=$&off_start to=$&off_stop
-meas tran on_cosine integ v(cosine) from=$&on_start to=$&on_stop
-meas tran on_sine integ v(sine) from=$&on_start to=$&on_stop
-meas tran supply_on avg i(vsupply) from=$&on_start to=$&on_stop
-meas tran supply_off avg i(vsupply) from=$&off_start to=$&off_stop
-meas tran common_source_vds_peak max v(xdriver.mid) from=$&on_start to=$&on_stop
-meas tran cascode_vds_peak max v(cascode_vds) from=$&on_start to=$&on_stop
-meas tran cascode_gate_average avg v(xdriver.cascode_gate) from=$&on_start to=$&on_stop
-let pout_off_dbm = 10*log10(((2*off_cosine/(18*period))^2 + (2*off_sine/(18*period))^2)/100/1e-3)
-let pout_dbm = 10*log10(((2*on_cosine/(36*period))^2 + (2*on_sine/(36*period))^2)/100/1e-3)
-let idd_ma = -supply_on*1e3
-let idd_off_ua = -supply_off*1e6
-print pout_dbm idd_ma pout_off_dbm idd_off_ua common_source_vds_peak cascode_vds_peak
+* held off at full drive
+alterparam enable=0
+reset
+save out rf_in rf_source drain xdriver.mid @r.xfeedcoil.r1[i] @r.xsplitter.xinputcoil.r1[i] @c.xsplitter.xblock.c1[i]
+tran 5p 60n 0 10p
+let splitter_coil = @r.xsplitter.xinputcoil.r1[i]
+let splitter_block = @c.xsplitter.xblock.c1[i]
+let splitter_power = v(out)*(splitter_coil + splitter_block)
+let off_start = 60n - 36*period
+meas tran off_power avg splitter_power from=$&off_start to=60n
+let feed = @r.xfeedcoil.r1[i]
+meas tran feed_off avg feed from=$&off_start to=60n
+let pout_off_dbm = 10*log10(abs(off_power)/1e-3)
+let idd_off_ua = feed_off*1e6
+print pout_off_dbm idd_off_ua
 
-* small signal, -20 dBm available, enabled from the start
+* full drive
+alterparam enable=1
+reset
+save out rf_in rf_source drain xdriver.mid @r.xfeedcoil.r1[i] @r.xsplitter.xinputcoil.r1[i] @c.xsplitter.xblock.c1[i]
+tran 5p $&stop 0 10p
+let splitter_coil = @r.xsplitter.xinputcoil.r1[i]
+let splitter_block = @c.xsplitter.xblock.c1[i]
+let splitter_power = v(out)*(splitter_coil + splitter_block)
+let input_power = v(rf_in)*(v(rf_source) - v(rf_in))/50
+let cascode_vds = v(drain) - v(xdriver.mid)
+meas tran pout_w avg splitter_power from=$&start to=$&stop
+meas tran pin_w avg input_power from=$&start to=$&stop
+let feed = @r.xfeedcoil.r1[i]
+meas tran feed_on avg feed from=$&start to=$&stop
+meas tran common_source_vds_peak max v(xdriver.mid) from=$&start to=$&stop
+meas tran cascode_vds_peak max cascode_vds from=$&start to=$&stop
+let pout_dbm = 10*log10(pout_w/1e-3)
+let pin_dbm = 10*log10(pin_w/1e-3)
+let idd_ma = feed_on*1e3
+let efficiency_pct = 100*pout_w/(feed_on*supply_volts)
+print pout_dbm pin_dbm idd_ma efficiency_pct common_source_vds_peak cascode_vds_peak
+
+* quiescent, no drive
+alterparam drive=0
+reset
+save @r.xfeedcoil.r1[i]
+tran 5p 20n 0 10p
+let feed = @r.xfeedcoil.r1[i]
+meas tran feed_quiescent avg feed from=10n to=20n
+let idd_quiescent_ma = feed_quiescent*1e3
+print idd_quiescent_ma
+
+* small signal, -20 dBm available
 alterparam drive=0.0632
-alterparam enable_time=1n
 reset
-tran 5p 300n 0 10p
-meas tran small_cosine integ v(cosine) from=$&on_start to=$&on_stop
-meas tran small_sine integ v(sine) from=$&on_start to=$&on_stop
-meas tran supply_small avg i(vsupply) from=$&on_start to=$&on_stop
-let gain_db = 10*log10(((2*small_cosine/(36*period))^2 + (2*small_sine/(36*period))^2)/100/1e-3) + 20
-let idd_small_ma = -supply_small*1e3
+save out rf_in rf_source drain xdriver.mid @r.xfeedcoil.r1[i] @r.xsplitter.xinputcoil.r1[i] @c.xsplitter.xblock.c1[i]
+tran 5p $&stop 0 10p
+let splitter_coil = @r.xsplitter.xinputcoil.r1[i]
+let splitter_block = @c.xsplitter.xblock.c1[i]
+let splitter_power = v(out)*(splitter_coil + splitter_block)
+meas tran small_power avg splitter_power from=$&start to=$&stop
+let feed = @r.xfeedcoil.r1[i]
+meas tran feed_small avg feed from=$&start to=$&stop
+let gain_db = 10*log10(small_power/1e-3) + 20
+let idd_small_ma = feed_small*1e3
 print gain_db idd_small_ma
-
-* two-port at the quiescent bias, input impedance at the carrier
-sp lin 496 50meg 5g
-let delta = s_1_1*s_2_2 - s_1_2*s_2_1
-let mu = (1 - abs(s_1_1)^2)/(abs(s_2_2 - delta*conj(s_1_1)) + abs(s_1_2*s_2_1))
-let s11_all = db(s_1_1)
-let s21_all = db(s_2_1)
-let s12_all = db(s_1_2)
-let zin = 50*(1 + s_1_1)/(1 - s_1_1)
-let zin_real = real(zin)
-let zin_imag = imag(zin)
-meas sp s11_db find s11_all at=915meg
-meas sp s21_db find s21_all at=915meg
-meas sp s12_db find s12_all at=915meg
-meas sp zin_real_ohm find zin_real at=915meg
-meas sp zin_imag_ohm find zin_imag at=915meg
-meas sp mu_min min mu
-
-* device stress at full drive and 2.0 V
-alterparam vdd=2.0
-alterparam drive=0.632
-alterparam enable_time=60n
-reset
-tran 5p 300n 0 10p
-meas tran stress_cosine integ v(cosine) from=$&on_start to=$&on_stop
-meas tran stress_sine integ v(sine) from=$&on_start to=$&on_stop
-meas tran common_source_vds_peak_2v0 max v(xdriver.mid) from=$&on_start to=$&on_stop
-meas tran cascode_vds_peak_2v0 max v(cascode_vds) from=$&on_start to=$&on_stop
-let pout_2v0_dbm = 10*log10(((2*stress_cosine/(36*period))^2 + (2*stress_sine/(36*period))^2)/100/1e-3)
-print pout_2v0_dbm common_source_vds_peak_2v0 cascode_vds_peak_2v0
 .endc
 .end
