@@ -26,6 +26,9 @@ rload rf_out 0 50
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(cal_done) @r.xdut.xcore.xreplica.xsense.rbody[i]
+
+* the last decision of a search is sub-millivolt, which the default reltol can reverse
+option reltol=1e-4
 tran 1n $&t_end 0 1n
 let half = supply_volts/2
 
