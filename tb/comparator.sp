@@ -73,7 +73,7 @@ bkickd kickd 0 v = (v(inp) - v(inn)) - (v(sourcep) - v(sourcen))
 
 .control
 set num_threads=1
-save vdd clk out inp inn sourcep sourcen kickp kickd vsupply#branch xcomparator.rail
+save vdd clk out inp inn sourcep sourcen kickp kickd vsupply#branch
 
 * the default reltol reverses sub-mV decisions; 1e-4 is the loosest whose decisions and
 * trip point agree with reltol=1e-6 at all four corners, and every loop bench uses it
@@ -122,10 +122,6 @@ print kick_peak_mv kick_residual_uv
 meas tran supply_average avg i(vsupply) from=100n to=3350n
 let idd_ua = -supply_average*1e6
 print idd_ua
-
-* local rail of the thin-oxide devices
-meas tran rail_max_v max v(xcomparator.rail) from=100n to=17650n
-meas tran rail_min_v min v(xcomparator.rail) from=100n to=17650n
 
 * trip point of the ramp, 0.25 mV a cycle from -6 mV at decision 21
 meas tran trip_time when v(out)=$&vhalf rise=1 from=5400n
