@@ -32,17 +32,14 @@ xinputcoil gate bias coil l=22.5n
 xfeedcoil vdd drain coil l=13.4n
 
 xsplitter out g_main g_peak gb_main 0 splitter
-xmain g_main gb_main vb_main d_main vdd 0 main_cell
-xpeak g_peak vb_peak d_peak vdd 0 peak_cell
+xmain g_main gb_main vb_main d_main main_middle main_deep vdd 0 main_cell
+xpeak g_peak vb_peak d_peak peak_middle peak_deep vdd 0 peak_cell
+xmainwells main_middle main_deep 0 cell_wells
+xpeakwells peak_middle peak_deep 0 cell_wells
 xcombiner d_main d_peak rf_out vdd 0 combiner
 rload rf_out 0 50
 
 * estimated wire loads of the top level
-cw_drv out 0 40f
-cw_gmain g_main 0 60f
-cw_gpeak g_peak 0 60f
-cw_dmain d_main 0 120f
-cw_dpeak d_peak 0 120f
 cw_out rf_out 0 80f
 
 .csparam supply_volts={vdd}
