@@ -27,23 +27,22 @@ set driver(cs_finger_w) 10
 set driver(cs_l) 0.15
 set driver(cs_fingers) 52
 set driver(cs_units) 4
-set driver(reference_w) 10
-set driver(reference_l) 0.15
-set driver(reference_fingers) 1
+set driver(reference_fingers) 4
 set driver(cascode_finger_w) 10
 set driver(cascode_l) 0.5
-set driver(cascode_fingers) 106
-set driver(cascode_units) 2
-set driver(inverter_n) {1 0.15}
-set driver(inverter_p) {2 0.15}
-set driver(drive_n) {1 0.15}
-set driver(drive_p) {8 0.15}
-set driver(cascode_gate_res) {2.85 3.13}
+set driver(cascode_fingers) 104
+set driver(cascode_units) 4
+set driver(replica_fingers) 8
+set driver(enable_n) {1 0.5}
+set driver(enable_p) {2 0.5}
+set driver(off) {1 0.5}
+set driver(cascode_gate_res) {0.69 4.4}
 set driver(bias_res) {0.69 20.1}
+set driver(gate_res) {2.85 4.0}
 set driver(cascode_gate_cap) {28.7 28.7 6}
 set driver(reference_cap) {22.2 22.2 1}
 set driver(bias_cap) {28.7 28.7 3}
-set driver(input_cap) {23.9 23.9 1}
+set driver(input_cap) {26 26 1}
 set driver(output_cap) {26 26 2}
 set driver(output_shunt) {16.2 16.2 1}
 set driver(supply_cap) {30 30 11}
@@ -57,6 +56,7 @@ set out_dir build/layout
 set geometry(nfet_g5v0d10v5) {0.79 0.79 0.585 0.88 0.16}
 set geometry(nfet_01v8) {0.44 0.48 0.485 0.70 0.16}
 set geometry(pfet_01v8) {0.44 0.48 0.485 0.745 0.205}
+set geometry(pfet_g5v0d10v5) {0.79 0.79 0.585 1.075 0.205}
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -424,7 +424,22 @@ proc single {unit size x y gate drain source} {
     return [expr {$x + $edge + 3}]
 }
 
-# cascode driver, the mirror's diode amid the common source fingers
+# diode with its source off the trunks and its guard ring on its own stub
+proc diode {unit size x y node source body} {
+    lassign $size edge height bar inner gate_pad ring
+    place $unit $x $y
+    drop m1 [expr {$x - $edge}] [expr {$x - $edge + 0.5}] [expr {$y + $gate_pad}] $node
+    rect m2 [expr {$x - $edge - 3}] [expr {$y + $inner}] [expr {$x - $edge}] [expr {$y + $bar}]
+    vias m2 m3 [expr {$x - $edge - 2.9}] [expr {$y + $inner + 0.05}] [expr {$x - $edge - 1.1}] [expr {$y + $bar - 0.05}]
+    drop m3 [expr {$x - $edge - 3}] [expr {$x - $edge - 1}] [expr {$y + $inner}] $node
+    rect m2 [expr {$x + $edge}] [expr {$y - $bar}] [expr {$x + $edge + 3}] [expr {$y - $inner}]
+    vias m2 m3 [expr {$x + $edge + 1.1}] [expr {$y - $bar + 0.05}] [expr {$x + $edge + 2.9}] [expr {$y - $inner - 0.05}]
+    drop m3 [expr {$x + $edge + 1}] [expr {$x + $edge + 3}] [expr {$y - $bar}] $source
+    drop m1 [expr {$x + $ring - 0.115}] [expr {$x + $ring + 0.885}] [expr {$y + $bar + 0.5}] $body
+    return [expr {$x + $edge + 3}]
+}
+
+# cascode driver, the mirror's diode fingers amid the common source rows
 proc driver_cell {cell} {
     upvar #0 driver size
     global stubs
@@ -432,14 +447,15 @@ proc driver_cell {cell} {
     set stubs {}
     set cs_fingers [expr {$size(cs_fingers)/$size(cs_units)}]
     set cs [transistor ${cell}_common_source nfet_01v8 $size(cs_finger_w) $size(cs_l) $cs_fingers]
-    set reference [transistor ${cell}_reference nfet_01v8 $size(reference_w) $size(reference_l) $size(reference_fingers)]
+    set reference [transistor ${cell}_reference nfet_01v8 $size(cs_finger_w) $size(cs_l) 1]
     set cascode [transistor ${cell}_cascode nfet_g5v0d10v5 $size(cascode_finger_w) $size(cascode_l) \
         [expr {$size(cascode_fingers)/$size(cascode_units)}] 0]
-    set inverters {}
-    foreach name {inverter_n inverter_p drive_n drive_p} {
+    set replica [transistor ${cell}_replica nfet_g5v0d10v5 $size(cascode_finger_w) $size(cascode_l) $size(replica_fingers) 0]
+    set switches {}
+    foreach name {enable_n enable_p off} {
         lassign $size($name) w l
-        set device [expr {[string match *_p $name] ? "pfet_01v8" : "nfet_01v8"}]
-        lappend inverters ${cell}_$name [transistor ${cell}_$name $device $w $l 1]
+        set device [expr {$name eq "enable_p" ? "pfet_g5v0d10v5" : "nfet_g5v0d10v5"}]
+        lappend switches ${cell}_$name [transistor ${cell}_$name $device $w $l 1]
     }
     begin $cell
 
@@ -447,46 +463,72 @@ proc driver_cell {cell} {
     set x_cs [expr {$x_cascode + [lindex $cascode 0] + [lindex $cs 0] + 12}]
     set rows [lrepeat $size(cascode_units) ${cell}_cascode $cascode cascode]
     lassign [column $rows $x_cascode [lindex $cascode 1] vss] drain_c gate_c source_c low_c high_c - ring_c
+
+    # one diode finger after each common source row in the lower half, before each in the upper
+    set order {}
     set half [expr {$size(cs_units)/2}]
-    set rows [concat [lrepeat $half ${cell}_common_source $cs common_source] \
-        [list ${cell}_reference $reference diode] \
-        [lrepeat [expr {$size(cs_units) - $half}] ${cell}_common_source $cs common_source]]
-    lassign [column $rows $x_cs [lindex $cs 1]] drain_s gate_s source_s low_s high_s diode
+    for {set k 0} {$k < $size(cs_units)} {incr k} {
+        set pair [list common_source diode]
+        if {$k >= $half} {set pair [list diode common_source]}
+        lappend order {*}$pair
+    }
+    set rows {}
+    foreach role $order {
+        if {$role eq "diode"} {
+            lappend rows ${cell}_reference $reference diode
+        } else {
+            lappend rows ${cell}_common_source $cs common_source
+        }
+    }
+    lassign [column $rows $x_cs [lindex $cs 1]] drain_s gate_s source_s low_s high_s
     rect m3 [lindex $source_c 0] $low_c [lindex $drain_s 1] $high_c
     pin mid m3 [expr {[lindex $source_c 1] + 1}] [expr {($low_c + $high_c)/2.0}]
 
+    # the diode rows' rises joined on m4
+    set height [expr {max([lindex $cs 1], [lindex $reference 1])}]
+    set pitch_y [expr {2*$height + 1.0}]
+    lassign $reference unit_edge - bar inner
+    set x1 [expr {$x_cs - $unit_edge + 0.05}]
+    set diodes [lsearch -all $order diode]
+    set first [expr {[lindex $cs 1] + [lindex $diodes 0]*$pitch_y}]
+    set last [expr {[lindex $cs 1] + [lindex $diodes end]*$pitch_y}]
+    rect m4 $x1 [expr {$first + $inner + 0.1}] [expr {$x1 + 1.0}] [expr {$last + $bar - 0.1}]
+
     set high [expr {max($high_c, $high_s)}]
     set base [expr {$high + 12}]
-    set top [channel {vss vdd en enable_bar cascode_drive cascode_gate drain gate in ibias bias out} $base]
+    set top [channel {vss vdd en enable_bar cascode_gate reference drain gate in ibias bias out} $base]
 
     drop m3 {*}$drain_c $high_c drain
     drop m1 {*}$gate_c $high_c cascode_gate
     drop m1 [lindex $ring_c 0] [expr {[lindex $ring_c 0] + 1.0}] $high_c vss
     drop m1 {*}$gate_s $high_s gate
     drop m3 {*}$source_s $high_s vss
-    drop m4 {*}$diode ibias
+    drop m4 $x1 [expr {$x1 + 1.0}] [expr {$last + $bar - 0.1}] reference
 
     lassign $size(supply_cap) w l
     set x [expr {[lindex $source_s 1] + 6 + $w/2.0 + 0.93}]
     set y [expr {$base - 4 - $l/2.0 - 2.5}]
     set x [lindex [capacitors ${cell}_supply_cap $size(supply_cap) $x $y n vdd vss] 2]
-    foreach {unit unit_size} $inverters gate {en en enable_bar enable_bar} drain {enable_bar enable_bar cascode_drive cascode_drive} \
-        source {vss vdd vss vdd} {
+    foreach {unit gate drain source} [list ${cell}_enable_n en enable_bar vss ${cell}_enable_p en enable_bar vdd \
+        ${cell}_off enable_bar cascode_gate vss ${cell}_off enable_bar reference vss] {
+        set unit_size [lindex $switches [expr {[lsearch $switches $unit] + 1}]]
         set x [expr {$x + [lindex $unit_size 0] + 3}]
         set x [single $unit $unit_size $x [expr {$base - 4 - [lindex $unit_size 1]}] $gate $drain $source]
         set x [expr {$x + 3}]
     }
-    set right $x
+    set x [expr {$x + [lindex $replica 0] + 3}]
+    set x [diode ${cell}_replica $replica $x [expr {$base - 4 - [lindex $replica 1]}] ibias reference vss]
+    set right [expr {$x + 3}]
 
     set cursor 4
-    foreach {name top_net bottom_net} {cascode_gate_cap cascode_gate vss reference_cap ibias vss bias_cap bias vss
+    foreach {name top_net bottom_net} {cascode_gate_cap cascode_gate vss reference_cap reference vss bias_cap bias vss
         input_cap in gate output_cap drain out output_shunt out vss} {
         lassign $size($name) w l
         set x [expr {$cursor + $w/2.0 + 0.93}]
         set y [expr {$top + 4 + $l/2.0 + 2.5}]
         set cursor [expr {[lindex [capacitors ${cell}_$name $size($name) $x $y s $top_net $bottom_net] 2] + 5}]
     }
-    foreach {name net_a net_b} {cascode_gate_res cascode_drive cascode_gate bias_res ibias bias} {
+    foreach {name net_a net_b} {cascode_gate_res ibias cascode_gate bias_res reference bias gate_res gate bias} {
         set cursor [resistor ${cell}_$name $size($name) [expr {$cursor + 1}] [expr {$top + 4}] s $net_a $net_b]
         set cursor [expr {$cursor + 3}]
     }
