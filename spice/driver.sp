@@ -33,13 +33,13 @@ xcascodegatecap cascode_gate vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 m=6
 
 * input match, series mim here, shunt coil from gate to bias outside the core
 * The gate is loaded with about 0.6 kohm so that the line-up saturates about 3 dB before
-* full drive at ss_hot. Without it the cells were driven 6 to 9 dB past saturation.
+* full drive at ss_hot. Without it the line-up saturated 6 to 9 dB before full drive.
 xgateres gate bias vss sky130_fd_pr__res_high_po w=2.85 l=4
 * 1.3 pF series arm, matches the loaded gate to 50 ohm
 xinputcap in gate sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * common source under common gate
-* about 35 mA peak at full drive, 52 fingers of 10 um
+* 52 fingers of 10 um
 xcommonsource mid gate vss vss sky130_fd_pr__nfet_01v8 w=520 l=0.15 nf=52 ad=75.4 as=78.3 pd=535.1 ps=555.7
 * two thick-oxide fingers for each common-source finger, shortest length for the lowest knee
 xcascode drain cascode_gate mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1040 l=0.5 nf=104 ad=150.8 as=153.7 pd=1070 ps=1091
