@@ -445,6 +445,9 @@ proc driver_cell {cell} {
     global stubs
     set ::current $cell
     set stubs {}
+    if {$size(reference_fingers) != $size(cs_units)} {
+        error "the mirror takes one diode finger for each common source row"
+    }
     set cs_fingers [expr {$size(cs_fingers)/$size(cs_units)}]
     set cs [transistor ${cell}_common_source nfet_01v8 $size(cs_finger_w) $size(cs_l) $cs_fingers]
     set reference [transistor ${cell}_reference nfet_01v8 $size(cs_finger_w) $size(cs_l) 1]
