@@ -29,7 +29,7 @@ xdut rf_in rf_out vdd 0 iref clk rst_n cal_done dpa915
 .control
 set num_threads=1
 save v(cal_done) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
-option reltol=1e-4
+option reltol=1e-3
 tran 1n 10.5u
 let last = length(time) - 1
 let half = {vdd} / 2

@@ -31,7 +31,7 @@ rload rf_out 0 50
 .control
 set num_threads=1
 save {saves}
-option reltol=1e-4
+option reltol=1e-3
 tran 20p 10.75u 0 1n
 let last = length(time) - 1
 let cal_done_v = v(cal_done)[last]

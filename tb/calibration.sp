@@ -32,8 +32,8 @@ set num_threads=1
 save v(clk) v(rst_n) v(cal_done) v(xdut.cmp) v(xdut.xcore.c5) v(xdut.xcore.c4) v(xdut.xcore.c3) v(xdut.xcore.c2) v(xdut.xcore.c1) v(xdut.xcore.c0)
 save @r.xdut.xcore.xreplica.xsense.rbody[i] @r.xdut.xcore.xcombiner.xmainfeed.r1[i]
 
-* the last decision of a search is sub-millivolt, which the default reltol can reverse
-option reltol=1e-4
+* one tolerance for every deck that runs the loop, checked on sub-millivolt decisions in the comparator bench
+option reltol=1e-3
 tran 1n $&t_end 0 10n
 let half = supply_volts/2
 

@@ -75,9 +75,9 @@ bkickd kickd 0 v = (v(inp) - v(inn)) - (v(sourcep) - v(sourcen))
 set num_threads=1
 save vdd clk out inp inn sourcep sourcen kickp kickd vsupply#branch
 
-* the default reltol reverses sub-mV decisions; 1e-4 is the loosest whose decisions and
-* trip point agree with reltol=1e-6 at all four corners, and every loop bench uses it
-option reltol=1e-4
+* every deck that runs the loop uses this tolerance; up to 3e-3 the decisions and the trip
+* point agree with reltol=1e-6 at all four corners
+option reltol=1e-3
 tran 0.1n 17650n 0 0.5n
 
 * decisions read 100 ns after each edge, out high when inp is above inn

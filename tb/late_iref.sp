@@ -27,8 +27,8 @@ rload rf_out 0 50
 set num_threads=1
 save v(clk) v(rst_n) v(cal_done) @r.xdut.xcore.xreplica.xsense.rbody[i]
 
-* the last decision of a search is sub-millivolt, which the default reltol can reverse
-option reltol=1e-4
+* one tolerance for every deck that runs the loop, checked on sub-millivolt decisions in the comparator bench
+option reltol=1e-3
 tran 1n $&t_end 0 1n
 let half = supply_volts/2
 

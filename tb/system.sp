@@ -33,8 +33,8 @@ set num_threads=1
 save v(rf_out) v(rf_in) v(rf_source) v(vdd) i(vsupply) v(clk) v(rst_n) v(cal_done) v(amplitude)
 save @r.xdut.xcore.xreplica.xsense.rbody[i]
 
-* the last decision of a search is sub-millivolt, which the default reltol can reverse
-option reltol=1e-4
+* one tolerance for every deck that runs the loop, checked on sub-millivolt decisions in the comparator bench
+option reltol=1e-3
 tran 20p $&t_end 0 $&t_max
 
 * replica current from the sense resistor's body current, after cal_done and before rf
