@@ -74,7 +74,12 @@ meas tran code2 find v(xdut.xcore.c2) at=$&t_code
 meas tran code1 find v(xdut.xcore.c1) at=$&t_code
 meas tran code0 find v(xdut.xcore.c0) at=$&t_code
 let final_code = 32*(code5 gt half) + 16*(code4 gt half) + 8*(code3 gt half) + 4*(code2 gt half) + 2*(code1 gt half) + (code0 gt half)
-let rail_margin_codes = min(final_code, 63 - final_code)
+
+* distance of the final code from the nearer end of the dac, -1 if the search never ended
+let rail_margin_codes = -1
+if done_level gt half
+  let rail_margin_codes = min(final_code, 63 - final_code)
+end
 
 print untrimmed_error_pct replica_error_pct cal_cycles final_code rail_margin_codes main_iq_ma main_iq_error_pct
 .endc
