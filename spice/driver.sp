@@ -7,7 +7,7 @@ xenablebarn enable_bar en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 * twice the nfet for equal edges
 xenablebarp enable_bar en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Both gates are held at vss until en rises, so the stage neither conducts nor passes rf
-* before calibration ends. ibias then recharges them in about 0.4 us.
+* before calibration ends. ibias then recharges them, about 15 pF to 1.3 V at 40 ua.
 xcascodeoff cascode_gate enable_bar vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreferenceoff reference enable_bar vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
