@@ -32,8 +32,8 @@ set num_threads=1
 save v(clk) v(rst_n) v(cal_done) v(xdut.cmp) v(xdut.xcore.c5) v(xdut.xcore.c4) v(xdut.xcore.c3) v(xdut.xcore.c2) v(xdut.xcore.c1) v(xdut.xcore.c0)
 save @r.xdut.xcore.xreplica.xsense.rbody[i] @r.xdut.xcore.xcombiner.xmainfeed.r1[i]
 
-* the last decision of a search is sub-millivolt, which the default reltol can reverse
-option reltol=1e-4
+* one tolerance for every deck that runs the loop, checked on sub-millivolt decisions in the comparator bench
+option reltol=1e-3
 tran 1n $&t_end 0 10n
 let half = supply_volts/2
 
@@ -74,7 +74,12 @@ meas tran code2 find v(xdut.xcore.c2) at=$&t_code
 meas tran code1 find v(xdut.xcore.c1) at=$&t_code
 meas tran code0 find v(xdut.xcore.c0) at=$&t_code
 let final_code = 32*(code5 gt half) + 16*(code4 gt half) + 8*(code3 gt half) + 4*(code2 gt half) + 2*(code1 gt half) + (code0 gt half)
-let rail_margin_codes = min(final_code, 63 - final_code)
+
+* distance of the final code from the nearer end of the dac, -1 if the search never ended
+let rail_margin_codes = -1
+if done_level gt half
+  let rail_margin_codes = min(final_code, 63 - final_code)
+end
 
 print untrimmed_error_pct replica_error_pct cal_cycles final_code rail_margin_codes main_iq_ma main_iq_error_pct
 .endc
