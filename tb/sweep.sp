@@ -29,13 +29,16 @@ rload rf_out 0 50
 set num_threads=1
 save v(rf_out) v(rf_in) v(rf_source) v(amplitude) i(vsupply) v(vdd) v(xdut.xcore.drv_out)
 save v(xdut.xcore.d_main) v(xdut.xcore.d_peak) v(xdut.xcore.g_main) v(xdut.xcore.g_peak) v(xdut.xcore.gb_main)
-save v(xdut.xcore.vb_main) v(xdut.xcore.vb_peak) v(xdut.xcore.idrv)
+save v(xdut.xcore.vb_main) v(xdut.xcore.vb_peak) v(xdut.xcore.xdriver.reference)
 save v(xdut.xcore.main_middle) v(xdut.xcore.xmain.upper_gate) v(xdut.xcore.main_deep)
 save v(xdut.xcore.peak_middle) v(xdut.xcore.xpeak.upper_gate) v(xdut.xcore.peak_deep)
 save v(xdut.xcore.xsplitter.split) v(xdut.xcore.xcombiner.main_branch) v(xdut.xcore.xcombiner.common)
 save v(xdut.xcore.drv_gate) v(xdut.xcore.drv_drain) v(xdut.xcore.xdriver.cascode_gate) v(xdut.xcore.drv_bias)
 save @r.xdut.xcore.xcombiner.xmainfeed.r1[i] @r.xdut.xcore.xcombiner.xpeakfeed.r1[i]
 save @r.xdut.xcore.xcombiner.xmainbranch.r1[i] @c.xdut.xcore.xcombiner.xpeakbranch.c1[i]
+
+* one tolerance for every deck that runs the loop, checked on sub-millivolt decisions in the comparator bench
+option reltol=1e-3
 tran 20p $&t_end 0 1n
 
 * cell currents: dc from the feed coils, delivered current from the branch elements
@@ -62,7 +65,7 @@ let mim_driver_output = v(xdut.xcore.drv_drain) - v(xdut.xcore.drv_out)
 let mim_driver_shunt = v(xdut.xcore.drv_out)
 let mim_driver_cascode = v(xdut.xcore.xdriver.cascode_gate)
 let mim_driver_bias = v(xdut.xcore.drv_bias)
-let mim_driver_reference = v(xdut.xcore.idrv)
+let mim_driver_reference = v(xdut.xcore.xdriver.reference)
 let mim_split_block = v(xdut.xcore.drv_out) - v(xdut.xcore.xsplitter.split)
 let mim_split_main = v(xdut.xcore.xsplitter.split) - v(xdut.xcore.g_main)
 let mim_split_peak = v(xdut.xcore.g_peak)
