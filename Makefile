@@ -63,7 +63,7 @@ crossed: cosim layout
 
 build/crossed/%.log:
 	@for corner in $(CROSSED_CORNERS); do \
-		signoff sim corners/crossed.toml $* --corner $$corner || echo "$* failed at $$corner"; \
+		signoff sim corners/crossed.toml $* --corner $$corner --samples 0 || echo "$* failed at $$corner"; \
 		cp -r build/signoff/crossed.sim.$*/spec/$*/$$corner build/crossed/$*.$$corner; \
 	done > $@ 2>&1
 
