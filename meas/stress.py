@@ -91,6 +91,18 @@ def subcircuits(text):
     return found
 
 
+def project_includes(header, root):
+    """Text of the project's own files that a header includes, such as the cells' well junctions."""
+    found = []
+    for path in re.findall(r'(?mi)^\.include\s+"?([^"\s]+)"?', header):
+        if os.path.commonpath([os.path.abspath(path), root]) == root:
+            try:
+                found.append(open(path).read())
+            except OSError as error:
+                raise BadNetlist(f"{path}: {error.strerror}")
+    return "\n".join(found)
+
+
 def devices(library, top, ports, prefix):
     """Every 1.8 V device under an instance of top, as (path, {d, g, s: node}, standard cell or not).
 
@@ -163,7 +175,8 @@ def main():
     top = ngspice.project_file("spice/dpa915.sp", root)
     cells = stability.standard_cells(top)
     netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
-    library = subcircuits("\n".join([netlist, top, cells]))
+    included = project_includes(open(os.environ["SIGNOFF_HEADER"]).read(), root)
+    library = subcircuits("\n".join([netlist, top, cells, included]))
     found = devices(library, "dpa915", ["rf_in", "rf_out", "vdd", "0", "iref", "clk", "rst_n", "cal_done"], "xdut")
     nodes = nodes_of(found)
     columns = " ".join(f"v({node})" for node in nodes)

@@ -102,3 +102,17 @@ def test_no_thin_device_fails():
     library = stress.subcircuits(text)
     with pytest.raises(stress.BadNetlist):
         stress.stress(stress.devices(library, "top", ["a", "b", "vdd", "0"], "xdut"), {})
+
+
+def test_project_includes_read_and_missing(tmp_path):
+    root = tmp_path / "project"
+    (root / "spice").mkdir(parents=True)
+    (root / "spice" / "wells.sp").write_text(".subckt cell_wells a b vss\n.ends\n")
+    kit = tmp_path / "kit.spice"
+    kit.write_text(".subckt kit_only a\n.ends\n")
+    header = f'.include {kit}\n.include "{root}/spice/wells.sp"\n.param vdd=1.8\n'
+    found = stress.project_includes(header, str(root))
+    assert "cell_wells" in found and "kit_only" not in found
+    assert "cell_wells" in stress.subcircuits(found)
+    with pytest.raises(stress.BadNetlist):
+        stress.project_includes(f'.include "{root}/spice/none.sp"\n', str(root))
