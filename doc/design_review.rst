@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had only the specification and the plan, and a second set of cases came later from a reading of the plan. Each row below is a failing case that the reviewers could show, the fix that the design carries, and the run that covers it. The column "now" gives what that run printed on the schematic. A run is named by its bench and corner as ``signoff sim signoff/dpa915.toml BENCH --corner CORNER`` makes it, and "at 2.0 V" is the bench's second run at that supply. The figures come from those runs of the first cut, made one bench at a time.
+The plan was reviewed before design work began, by reviewers who had only the specification and the plan, and a second set of cases came later from a reading of the plan. Each row below is a failing case that the reviewers could show, the fix that the design carries, and the run that covers it. The column "now" gives what that run printed on the schematic. A run is named by its bench and corner as ``signoff sim signoff/dpa915.toml BENCH --corner CORNER`` makes it, and "at 2.0 V" is the bench's second run at that supply. The first three tables give the figures of the first cut, made one bench at a time on the schematic. The later tables give the repaired design with the driver and both cells drawn, and their figures come from ``signoff run signoff/dpa915.toml`` (the extracted driver, main_cell and peak_cell with every other block from its schematic) unless a row names another run.
 
 Findings of the first review
 ----------------------------
@@ -130,3 +130,153 @@ The first cut departs from the plan in three places. Each was worked through as 
      - Still open. The forward voltage is read from node voltages.
      - sweep at 2.0 V: ``pwell_forward_v``
      - See S3.
+
+Review of the first cut
+-----------------------
+
+The first cut was read against the specification and the plan, with short runs of one bench at one corner. Each finding was then repaired or, where three recorded attempts fell short, left open in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 18 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Now
+   * - F1
+     - At ss_cold a replica 16% below its neighbours still reads low at code 63, the bracket check fails and the search restarts for ever. The DAC spans 0.68 to 1.31 of nominal.
+     - serious
+     - The DAC spans 0.65 to 1.59 of nominal in 2.4 uA steps (1.5% of nominal), mid-scale at 1.13, so the untrimmed spread of every corner plus 4 sigma of mismatch lands between codes 7 and 48.
+     - calibration at every corner and 20 mismatch samples each at ss_cold and ff_cold: ``replica_error_trim_range``, ``cal_cycles_trim_range``, ``trim_rail_margin_mismatch``
+     - Replica error -2.02% to +0.67% and 36 cycles in all 40 samples, final code at least 8 codes from a rail (ff_cold). Before trim: -3.0% (ss_cold) to +33.5% (ff_cold).
+   * - F2
+     - The comparator, the DAC's switches and inverters, the driver's enable inverters and the kit's buffers run from vdd, so at 2.0 V their thin oxide sees 2.0 V, above 1.95 V.
+     - serious
+     - The comparator, the DAC's steering switches and bit inverters and the driver's enable devices are thick oxide. The driver's cascode gate sits on its bias stack. The kit's code and cal_done buffers stay on vdd.
+     - stress at 2.0 V: ``thin_oxide_stress_v``, ``standard_cell_stress_v``
+     - Largest voltage on a 1.8 V device outside the kit's cells 1.74 to 1.83 V, on the driver's common source and the DAC's driver-bias source. The kit's buffers see 2.03 V.
+   * - F3
+     - The loop trims the replica, so the replica's own mismatch is written onto the main cell's bias.
+     - moderate
+     - None in the circuit. The main cell's quiescent current after trim is printed against 64 replicas at target (2.56 mA).
+     - calibration: ``main_quiescent``, ``main_quiescent_mismatch``, ``main_quiescent_trim_range``
+     - -0.1% to +0.8% at the corners. In the 80 mismatch samples -3.0% to +8.4%.
+   * - F4
+     - The class-C gate's capacitance moves with drive, so the gate phase between the cells runs from -58 to -101 degrees over 13 dB of drive.
+     - moderate
+     - The peaking bias moved to 0.3 of vb_main with a splitter sized again against the drawn gates. The splitter's phase is centred between the MIM corners (see D3), so the drain-current phase once the peaking cell conducts is about -52 to -65 degrees.
+     - sweep: ``phase_doherty_min_deg``, ``phase_doherty_max_deg``
+     - Open, with R6.
+   * - F5
+     - The stage's drain efficiency is 48% at full drive and the main drain peaks at 2.1 x vdd, where class-E switching gives 3 to 3.6 x vdd.
+     - serious
+     - Four attempts (the K-set point at q = 1.3, a stronger upper-gate coupling, a searched cell, a larger q) gave no more than 59% in the single-cell bench. The stack's middle node, about 5 pF, charges to about 1.3 V at each turn-off and is dumped at turn-on. The first-cut cells are kept.
+     - main_cell_stage, peak_cell_stage; sweep: ``main_de_pct``, ``peak_de_pct`` and the loads at each step
+     - Open. main_cell_stage at tt: 15.2 dBm, 54.7% drain efficiency, drain peak 3.60 V (2.0 x vdd). In the tt sweep at full drive each cell gives 55% and the main sees 61 + j20 ohm; at back-off it sees 43 + j48 ohm.
+   * - F6
+     - The 52:1 driver mirror at 0.5 V against the common source's 1.3 V draws 1.61 mA at -20 dBm at ff_cold, and the driver bench loads it with 50 ohm.
+     - moderate
+     - A 13:1 mirror of four unit fingers under a replica of the cascode, whose top sets the cascode gate, so the common source rests at the reference's drain voltage. The bench loads the driver with the splitter and both cells.
+     - driver_stage at every corner (``signoff sim``, extracted driver)
+     - Quiescent 0.523 to 0.525 mA at every corner and 1.04 mA at -20 dBm at ff_cold. driver_stage at tt: 10.28 dBm into the splitter at 9.56 mA, common source at 0.83 V at 2.0 V.
+   * - F7
+     - The default reltol reverses sub-millivolt decisions of the first-cut comparator, and the loop's benches run at the default.
+     - moderate
+     - Every deck that runs the loop sets reltol = 1e-3. The thick-oxide comparator decides every sub-millivolt input of its bench correctly up to 3e-3, with the same trip point as at 1e-6.
+     - comparator_latch at every corner; calibration at 1e-3 and 1e-4 over 24 runs
+     - 0 decision errors, trip point -0.125 mV at every corner. The 24 calibration runs end on the same code at both tolerances.
+   * - F8
+     - The kit's p-well/deep n-well diode was left out because its 1e-9 ohm series resistance made every transient a hundred times slower.
+     - moderate
+     - Both well junctions of each cell sit beside it (cell_wells) at the drawn areas, the p-well junction through the kit's rf model with the p-well's spreading resistance. power_stage takes 3.8 s with them against 4.0 s without.
+     - sweep at 2.0 V: ``pwell_forward_v``
+     - -0.38 to -0.44 V. The junction cost 1.1 points of PAE at 0 dBm into the splitter (power_stage, tt, schematic).
+   * - F9
+     - mu's least value falls at 5 GHz, the top of the sweep, on a nearly lossless port.
+     - moderate
+     - The frequency is printed with the figure. stability runs the extracted driver and cells, stability_schematic every block from its schematic.
+     - stability, stability_schematic: ``mu_min``, ``mu_min_frequency_ghz``
+     - 1.0038 (ss_cold) to 1.0061 extracted, 1.0046 to 1.0077 schematic, each at 5 GHz.
+   * - F10
+     - The output is within 1 dB of its full-drive value from -8 dBm of drive at ss_hot, so the cells are driven 6 to 9 dB past saturation and the driver's current climbs for 0.1 dB more output.
+     - moderate
+     - The driver's gate is loaded with 0.6 kohm of res_high_po and its series input MIM raised to 1.3 pF, which takes about 5 dB out of its gain with the input still matched. Narrower drivers compressed early with no better efficiency.
+     - sweep at ss_hot and tt (sweep_steps.csv)
+     - Within 1 dB of full-drive output from -3 dBm at ss_hot and -4 dBm at tt. Supply current at saturation 49.6 mA (ss_hot) and 57.9 mA (tt). Peak PAE did not rise, because it now falls at full drive.
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 18 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Now
+   * - D1
+     - Magic writes every gate finger as a device, so a cell simulates as 1301 transistors and power_stage takes over 7 CPU-minutes for one of its five drive levels.
+     - serious
+     - The fingers of each transistor are merged into one device with nf fingers and summed junctions (layout/merge.py). signoff checks that netlist against the schematic and Magic's capacitance.
+     - power_stage at tt (``signoff sim``)
+     - 6.9 s with the drawn cells against 3.4 s on the schematic.
+   * - D2
+     - signoff's LVS counts the kit's well diodes of a cell schematic as devices, which Magic's extraction does not give, so both cells fail LVS.
+     - serious
+     - The diodes moved beside each cell, with middle and deep_well as ports. The extraction keeps its linear copy of the junctions, so their depletion capacitance is counted twice.
+     - ``signoff run signoff/main_cell.toml``, ``signoff run signoff/peak_cell.toml``
+     - DRC and LVS pass in both. The planted open at the main cell's shunt MIM fails LVS.
+   * - D3
+     - The drawn gates carry about 0.56 pF of wiring each, where the schematic had 60 fF. The splitter tuned on the schematic leaves the main gate at 0.54 V (power_stage, tt). Retuned near resonance, it collapses with the MIMs at their low corner (11.4 dBm and 1.4% PAE at ss, 1.7 V, 85 C, passives low).
+     - serious
+     - Both branches and the input match were sized against the drawn gates, with the main branch's loaded Q lowered and its phase centred between the MIM corners.
+     - power_stage at the crossed corners (``make crossed``); sweep
+     - 15.9 dBm and 27.0% PAE at 11 dBm with low MIMs at ss and 85 C. Saturated output 14.97 dBm and back-off PAE 22.2% at ss_hot.
+   * - D4
+     - The class-E shunt MIMs were sized with a 120 fF estimate of the drain wiring, and the drawn wiring is about five times that.
+     - moderate
+     - Each shunt MIM is smaller by the drawn drain wiring less its estimate (main 30.6 um, 1.9 pF; peaking 16.5 um, 0.56 pF), in the schematic and the layout alike, so C1 keeps its design value.
+     - drain_wiring: ``main_cell_drain_wiring_ff``, ``peak_cell_drain_wiring_ff``
+     - 616 fF and 554 fF with the smaller MIMs, both MIMs positive.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at crossings of the specification's ranges that the locked corners leave out, with ``make crossed`` (corners/crossed.toml, outside CI, no mismatch). The corners are ss at 2.0 V and -20 C with slow passives, ff at 1.7 V and 85 C with fast passives, and the four crossings of ss and ff transistors with the other passives' corner at 1.7 V, 85 C and 2.0 V, -20 C (ss_hot_fast_passives, ss_cold_fast_passives, ff_cold_slow_passives, ff_hot_slow_passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block (bench)
+     - Worst crossed corner
+     - Range over the six corners
+   * - driver (driver_stage)
+     - ff, 1.7 V, 85 C, fast passives: 8.14 dBm into the splitter at 7.35 mA
+     - 8.14 to 11.95 dBm; 7.35 to 12.64 mA (ss, 2.0 V, -20 C)
+   * - power stage (power_stage, 11 dBm)
+     - ss, 1.7 V, 85 C, fast passives: 15.86 dBm, 27.0% PAE
+     - 15.86 to 17.63 dBm, 27.0 to 41.4% PAE
+   * - main cell (main_cell_stage)
+     - ss, 1.7 V, 85 C, fast passives: 13.89 dBm, 48.9%
+     - 48.9 to 58.2% drain efficiency
+   * - peaking cell (peak_cell_stage)
+     - ss, 1.7 V, 85 C, fast passives: 12.40 dBm, 44.2%
+     - 44.2 to 53.6% drain efficiency
+   * - off peaking branch (peak_off)
+     - ss, 1.7 V, -20 C, fast passives: 12.3 R_L
+     - 12.3 to 14.6 R_L
+   * - comparator (comparator_latch)
+     - ss, 1.7 V, -20 C, fast passives: decisions in 37.6 ns
+     - 0 decision errors, trip point -0.125 mV at every corner
+   * - bias loop (calibration)
+     - ss, 1.7 V, 85 C, fast passives: replica -1.46% after trim, code 22
+     - -1.46% to -0.09% after trim, 36 cycles, final codes 11 to 34 (ff, 2.0 V, -20 C, slow passives: +33.3% before trim)
+
+The power stage was the one block that stopped working at a crossing: the first splitter sized against the drawn gates (D3) gave 1.4% PAE at ss, 1.7 V, 85 C with fast passives, 10.9% at ss, 1.7 V, -20 C and 13.1% at ff, 1.7 V, 85 C, all with fast passives. The splitter now in place is the mend. No locked row can reach a passives corner other than its own, so the case is kept in ``make crossed`` and in this table rather than as a row.

@@ -123,3 +123,24 @@ Splitter trials between the two
 
 Gate swings of the first retune
    With the main gate driven to 1.2 V the splitter's power went to the main gate and its coil, the peaking gate got 1.2 V and saturated output at ss_hot fell to 14.05 dBm. With the main gate at 0.87 V the main cell no longer saturated at back-off, and back-off PAE at ss_hot fell to 22.7%. A gate phase set for exactly -90 degrees of drain current cost 0.12 dB of output and 2 points of peak PAE against a lagging one, and a 70 ohm input cost 0.8 dB, because the saturated driver delivers less power into a higher load. The old splitter with the peaking bias at 0.3 of the main bias let the peaking cell draw 30% of the main's current at back-off (21.0% back-off PAE at ss_hot). The main gate stays near 1.0 V, the input near 40 ohm, and the bias was raised only with the retuned splitter.
+
+Comparator on a divided local rail
+   To keep 2.0 V off its thin oxide, the comparator first ran from a res_high_po divider at 0.9 and then 0.85 of vdd (18 and 23 kohm, 20 pF), with a thick-oxide clock inverter. Its stress fell to about 1.85 V, but the inputs at vdd - 0.4 V then sat within about 0.1 V of the rail. Over 10 mismatch samples at ff_cold the trip point moved by up to 5 mV at 0.9 (4 mV with a stiffer 5 kohm divider) against 1.4 mV on vdd, three samples at 0.85 fell outside the bench's +-6 mV ramp, and the replica error spread to -3.8% and +4.2%. The comparator is now thick oxide on vdd.
+
+Thick-oxide comparator at the thin-oxide sizes
+   With the first cut's device sizes in thick oxide, the trip point over 10 samples at ff_cold ran from -2.4 to +5.6 mV. An input pair of 64 um by 3 um brought it to -1.9 to +3.6 mV. A larger latch nmos (16 um by 1 um) left the worst sample at 3.6 mV and slowed the ss_cold decision from 35 to 72 ns, so it was not kept.
+
+Tolerance with the first-cut comparator
+   At reltol 5e-4 and 3e-4 every +-0.5 mV decision of the first-cut comparator was right, but its trip point at ff_cold moved by 0.5 and 0.25 mV from the 1e-6 value, and at 1e-3 it reversed 2 of 21 decisions at tt. The thick-oxide comparator decides them all at 1e-3 and 3e-3, and every loop deck sets 1e-3.
+
+Two-pass calibration bench
+   The calibration bench ran the search twice, at 4 MHz and at a clock slow enough to settle every code, to print each compare's residual. At reltol 1e-4 it took 174 s at tt, about four CPU-hours for its 84 runs. The residual moved to a bench of its own (settling), run once a corner.
+
+Element currents after alterparam and reset
+   Element currents saved before ``alterparam`` and ``reset`` read zero in the later runs of the driver bench. The bench gives its save list again after each reset.
+
+Narrower driver for the line-up gain
+   A 32-finger common source with the same match gave 8.50 dBm at 8.68 mA at ss_hot, 1.8 dB below the 52-finger driver, and the line-up at tt still came within 1 dB of its full-drive output from -5 dBm, because the narrow stage compresses softly from low drive up. Retuning its input coil to 28 nH mismatched the input (-1.75 dBm delivered). 40 fingers gave 9.56 dBm at 9.74 mA with about 5 dB of early saturation left. The driver's efficiency stayed between 53 and 62% for 40 to 64 fingers, feed coils of 13.4 to 17 nH and output MIMs of 2.0 to 3.5 pF. Its width stays, and a 0.6 kohm load at its gate takes the gain out instead.
+
+Driver quiescent current
+   At 0.26 mA the tt sweep lost 1.1 points of peak PAE and 0.5 of back-off PAE. At 1.04 mA it gained 0.25 and 0.4 points but the line-up saturated from -5 dBm again. The mirror keeps 0.52 mA.

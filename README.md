@@ -19,25 +19,41 @@ The two power cells meet in the compact reactive-compensation LC current combine
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads. Each comes from one bench at one corner, run as `signoff sim signoff/dpa915.toml BENCH --corner CORNER`, with the bench named in the last column. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C) and ff_cold (2.0 V, -20 C).
+The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figure below simulates their extracted netlists, with the fingers of each transistor merged, together with the schematics of every other block (splitter, combiner, coils, bias DAC, bias core, replica, comparator). Schematics carry the kit's models and junction areas, and estimated wire loads only on nets that no drawn block owns. The figures come from `signoff run signoff/dpa915.toml`, as `make test` runs it, with the bench named in the last column. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C) and ff_cold (2.0 V, -20 C). signoff prints these rows as met "on the schematic" because the undrawn blocks stay schematics.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Output power after start-up, full drive | 14 dBm min | 16.88 dBm | 15.58 dBm | 16.20 dBm | 18.47 dBm | system |
+| Output power after start-up, full drive | 14 dBm min | 16.36 dBm | 14.97 dBm | 15.99 dBm | 17.69 dBm | system |
 | Clock cycles from reset to cal_done | 40 max | 36 | 36 | 36 | 36 | system |
-| Saturated output power | 14 dBm min at ss_hot | 16.90 dBm | 15.61 dBm | 16.22 dBm | 18.44 dBm | sweep |
-| Peak PAE | 30% min | 41.1% | 37.6% | 41.4% | 44.1% | sweep |
-| PAE at 6 dB back-off | 20% min, 30% at tt (stretch) | 27.6% | 25.4% | 29.4% | 29.2% | sweep |
-| Supply current at saturated output | 100 mA max at tt | 67.2 mA | | | | sweep |
-| Peak Vds of any power device, 2.0 V | 5.0 V max | 2.85 V | 2.68 V | 3.06 V | 3.03 V | sweep at 2.0 V |
-| Drive at which the peaking cell turns on | printed | -12.7 dBm | -12.1 dBm | -12.9 dBm | -13.7 dBm | sweep |
-| Replica error after calibration | +-5% | -0.90% | -0.59% | -0.15% | +0.08% | calibration |
-| Replica error, 40 mismatch samples, 1.7 V, -20 C and 85 C | +-5% | -1.37% to +0.35% | | | | calibration |
-| Replica error before trim | printed | +6.0% | +1.3% | -12.1% | +20.3% | calibration |
-| Replica error before trim, 40 mismatch samples | printed | -13.0% to +12.1% | | | | calibration |
-| Least stability factor mu, 50 MHz to 5 GHz | 1 min | 1.0048 | 1.0037 | 1.0037 | 1.0061 | stability |
+| Saturated output power | 14 dBm min at ss_hot | 16.36 dBm | 14.97 dBm | 15.99 dBm | 17.69 dBm | sweep |
+| Peak PAE | 30% min | 41.7% | 36.6% | 41.5% | 44.7% | sweep |
+| PAE at 6 dB back-off | 20% min, 30% at tt (stretch) | 25.4% | 22.2% | 27.6% | 27.5% | sweep |
+| Supply current at saturated output | 100 mA max at tt | 57.9 mA | | | | sweep |
+| Peak Vds of any power device, 2.0 V | 5.0 V max | 2.72 V | 2.53 V | 3.00 V | 2.82 V | sweep at 2.0 V |
+| Largest voltage across any MIM, 2.0 V | 5.0 V max | 3.16 V | 2.97 V | 3.22 V | 3.30 V | sweep at 2.0 V |
+| Drive at which the peaking cell turns on | printed | -7.5 dBm | -7.1 dBm | -7.0 dBm | -8.0 dBm | sweep |
+| Replica error after calibration | +-5% | -0.86% | -1.38% | -0.52% | -0.24% | calibration |
+| Replica error, 40 mismatch samples, 1.7 V, -20 C and 85 C | +-5% | -1.89% to +0.66% | | | | calibration |
+| Replica error, 20 mismatch samples each at ss_cold and ff_cold | +-5% | | | -2.02% to +0.67% | | calibration |
+| Replica error before trim | printed | +17.7% | +12.3% | -3.0% | +33.5% | calibration |
+| Replica error before trim, 40 mismatch samples | printed | -5.0% to +22.4% | | | | calibration |
+| Final code's distance from the nearer rail | 2 codes min (own) | 19 | 22 | 29 | 11 | calibration |
+| Main cell's quiescent current after trim, against 2.56 mA | printed | -0.04% | -0.12% | +0.81% | -0.00% | calibration |
+| Largest voltage on a 1.8 V device, kit cells aside, 2.0 V | 1.95 V max (own) | STRESS_TT | STRESS_SSH | 1.74 V | STRESS_FF | stress at 2.0 V |
+| Least stability factor mu, 50 MHz to 5 GHz (at 5 GHz) | 1 min | 1.0048 | 1.0039 | 1.0038 | 1.0061 | stability |
+| Least stability factor mu, every block from its schematic | 1 min | 1.0060 | 1.0048 | 1.0046 | 1.0077 | stability_schematic |
 
-The rows that are not met yet, and the parts of the specification that are not built yet, stand in the pending list of the sign-off configuration, which `make test` prints. The design review, with the run that covers each finding, and the design failures met on the way are kept in doc/.
+| Drawn block | Width x height | Area | Own row (its configuration) | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| driver | 342.7 x 231.2 um | 79239 um2 | output into the splitter, 9 dBm min | 10.62 dBm | 9.71 dBm | 11.91 dBm |
+| main_cell | 346.2 x 284.8 um | 98595 um2 | drain efficiency alone, 45% min | 54.7% | 50.8% | 56.9% |
+| peak_cell | 330.8 x 235.3 um | 77842 um2 | drain efficiency alone, 38% min | 45.2% | 43.1% | 46.8% |
+
+The drawn cells' rows come from `signoff run signoff/CELL.toml`, whose DRC and LVS pass. The extracted drain wiring is 616 fF on the main cell and 554 fF on the peaking cell (drain_wiring), and each class-E shunt MIM is smaller by it less the schematic's old 120 fF estimate. The drawn core is plotted in doc/core.png (`make plot`).
+
+The code and cal_done buffers are the kit's 1.8 V standard cells on vdd. At a 2.0 V supply their devices see up to 2.04 V (stress at 2.0 V), above the 1.95 V to which the kit characterises them. Every other 1.8 V device is held to 1.95 V.
+
+The rows that are not met yet, and the parts of the specification that are not built yet, stand in the pending list of the sign-off configuration, which `make test` prints. The design review, with the run that covers each finding and the crossed-corner runs, and the design failures met on the way are kept in doc/.
 
 ## Ports
 
@@ -54,18 +70,23 @@ The rows that are not met yet, and the parts of the specification that are not b
 
 ## Use
 
-    make          # builds the co-simulated logic and runs the whole IP from reset at typical
+    make          # builds the co-simulated logic and the layout, and runs the whole IP from reset at typical
+    make layout   # draws driver, main_cell and peak_cell in Magic into build/layout and extracts them
+    make plot     # redraws doc/core.png from the layout
     make test     # unit tests, signoff run on every configuration in signoff/, then the open items
+    make crossed  # each block's shortest bench at the crossed corners of corners/crossed.toml, outside CI
 
-`make test` needs `signoff`, the project's sign-off tool, on the path, with ngspice, Verilator and Icarus Verilog and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items of `signoff/pending`, which `make test` prints at the end.
+`make test` needs `signoff`, the project's sign-off tool, on the path, with ngspice, Verilator, Icarus Verilog, Magic and KLayout and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items of `signoff/pending`, which `make test` prints at the end.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the top level dpa915.sp |
+| spice/ | one subcircuit a block, the top level dpa915.sp, and the drawn cells' well junctions |
 | rtl/ | the calibration search cal_sar and its co-simulation wrapper |
 | tb/ | ngspice benches, the logic bench and the reset test |
-| meas/ | post-processing of the benches (Fourier power, back-off, mu) |
-| signoff/ | the sign-off configuration, the specification's limits and the open items |
-| doc/ | design review and design failures |
+| meas/ | post-processing of the benches (Fourier power, back-off, mu, device stress, drain wiring) |
+| layout/ | the Magic script that draws the driver and both class-E cells from the kit's device generators, the finger merge of their extraction, and the plot of the drawn core |
+| signoff/ | the sign-off configurations (the IP, and each drawn block), the specification's limits and the open items |
+| corners/ | the crossed corners, run by `make crossed` |
+| doc/ | design review, design failures and the plot of the drawn core |
