@@ -25,7 +25,7 @@ layout:
 	$(MAGIC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
 	for cell in $(DRAWN); do \
 		test -f build/layout/$$cell.magic.spice || { grep -i error build/layout.log; exit 1; }; \
-		$(PYTHON) layout/merge.py $$cell spice/$$cell.sp build/layout/$$cell.magic.spice build/layout/$$cell.spice || exit 1; \
+		$(PYTHON) -m layout.merge $$cell spice/$$cell.sp build/layout/$$cell.magic.spice build/layout/$$cell.spice || exit 1; \
 	done
 
 plot: layout

@@ -8,32 +8,9 @@ The wiring capacitors are kept as Magic gives them.
 import re
 import sys
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+from meas.netlist import BadNetlist, lines, number
+
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+")
-
-
-class BadNetlist(Exception):
-    pass
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", text.lower())
-    if not match:
-        raise BadNetlist(f"'{text}' is not a value")
-    return float(match[1]) * SCALES.get(match[2] or "", 1)
-
-
-def lines(text):
-    joined = []
-    for line in text.split("\n"):
-        line = line.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
 
 
 def ports_of(schematic, cell):

@@ -1,35 +1,10 @@
 """Wiring capacitance on the drain of each class-E cell, read from the extracted netlist."""
 import os
-import re
 import sys
 
+from .netlist import BadNetlist, lines, number
+
 CELLS = ("main_cell", "peak_cell")
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-class NoFigure(Exception):
-    pass
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
-    if not match:
-        raise NoFigure(f"'{text}' is not a value")
-    return float(match[1]) * SCALES.get(match[2] or "", 1)
-
-
-def lines(text):
-    """Logical lines, continuations joined and comments dropped."""
-    joined = []
-    for line in text.split("\n"):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
 
 
 def subcircuit(text, cell):
@@ -40,16 +15,16 @@ def subcircuit(text, cell):
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
             if ports is not None:
-                raise NoFigure(f"{cell} is defined twice")
+                raise BadNetlist(f"{cell} is defined twice")
             ports, inside = [word for word in words[2:] if "=" not in word], True
         elif keyword == ".ends" and inside:
             inside, closed = False, True
         elif inside:
             body.append(words)
     if ports is None:
-        raise NoFigure(f"no subcircuit {cell}")
+        raise BadNetlist(f"no subcircuit {cell}")
     if not closed:
-        raise NoFigure(f"{cell} has no .ends")
+        raise BadNetlist(f"{cell} has no .ends")
     return body, ports
 
 
@@ -58,14 +33,14 @@ def wiring(text, cell, net="d"):
     A cell with no such capacitor at all is no extraction, so it fails."""
     body, ports = subcircuit(text, cell)
     if net not in ports:
-        raise NoFigure(f"{cell} has no port {net}")
+        raise BadNetlist(f"{cell} has no port {net}")
     wires = [words for words in body if words[0][0] in "Cc"]
     if not wires:
-        raise NoFigure(f"{cell} has no wiring capacitor, so it is not an extracted netlist")
+        raise BadNetlist(f"{cell} has no wiring capacitor, so it is not an extracted netlist")
     total = 0.0
     for words in wires:
         if len(words) < 4:
-            raise NoFigure(f"cannot read '{' '.join(words)}'")
+            raise BadNetlist(f"cannot read '{' '.join(words)}'")
         value = words[3].split("=")[-1]
         if words[1] != words[2] and net in words[1:3]:
             total += number(value)
@@ -75,11 +50,11 @@ def wiring(text, cell, net="d"):
 def main():
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path:
-        raise NoFigure("SIGNOFF_NETLIST is not set")
+        raise BadNetlist("SIGNOFF_NETLIST is not set")
     try:
         text = open(path).read()
     except OSError as error:
-        raise NoFigure(f"{path}: {error.strerror}")
+        raise BadNetlist(f"{path}: {error.strerror}")
     for cell in CELLS:
         print(f"{cell}_drain_wiring_ff = {wiring(text, cell) * 1e15:.6g}")
 
@@ -87,5 +62,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except NoFigure as error:
+    except BadNetlist as error:
         sys.exit(f"drain_wiring: {error}")

@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from . import ngspice, stability, wave
+from .netlist import BadNetlist, lines
 
 # 1.8 V (thin-oxide) devices of the kit, which it characterises to 1.95 V
 THIN = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_01v8(_lvt|_hvt)?$")
@@ -44,31 +45,10 @@ wrdata stress.txt {columns}
 """
 
 
-class BadNetlist(Exception):
-    pass
-
-
-def logical_lines(text):
-    """Netlist lines with continuations joined, comments and blank lines dropped, in lower case."""
-    lines = []
-    for raw in text.split("\n"):
-        line = raw.split(";")[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise BadNetlist("a continuation line with nothing to continue")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return [line.lower() for line in lines]
-
-
 def subcircuits(text):
     """name -> (ports, instances); an instance is (name, nodes, model)."""
     found, current = {}, None
-    for line in logical_lines(text):
+    for line in (line.lower() for line in lines(text)):
         words = line.split()
         if words[0] == ".subckt":
             if current is not None:

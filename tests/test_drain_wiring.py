@@ -38,21 +38,21 @@ def test_prints_each_cell_in_femtofarads():
 
 
 def test_schematic_is_no_extraction():
-    with pytest.raises(drain_wiring.NoFigure):
+    with pytest.raises(drain_wiring.BadNetlist):
         drain_wiring.wiring(text("schematic_cells.spice"), "main_cell")
 
 
 def test_garbled_value_fails():
     netlist = text("extracted_cells.spice").replace("5.3359e-13", "5.3359x-13")
-    with pytest.raises(drain_wiring.NoFigure):
+    with pytest.raises(drain_wiring.BadNetlist):
         drain_wiring.wiring(netlist, "main_cell")
 
 
 def test_missing_cell_or_end_fails():
     netlist = text("extracted_cells.spice")
-    with pytest.raises(drain_wiring.NoFigure):
+    with pytest.raises(drain_wiring.BadNetlist):
         drain_wiring.wiring(netlist.replace("main_cell", "other_cell"), "main_cell")
-    with pytest.raises(drain_wiring.NoFigure):
+    with pytest.raises(drain_wiring.BadNetlist):
         drain_wiring.wiring(netlist.replace(".ends main_cell", ""), "main_cell")
 
 
