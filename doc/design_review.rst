@@ -151,13 +151,13 @@ The first cut was read against the specification and the plan, with short runs o
      - serious
      - The DAC spans 0.65 to 1.59 of nominal in 2.4 uA steps (1.5% of nominal), mid-scale at 1.13, so the untrimmed spread of every corner plus 4 sigma of mismatch lands between codes 7 and 48.
      - calibration at every corner and 20 mismatch samples each at ss_cold and ff_cold: ``replica_error_trim_range``, ``cal_cycles_trim_range``, ``trim_rail_margin_mismatch``
-     - Replica error -2.02% to +0.67% and 36 cycles in all 40 samples, final code at least 8 codes from a rail (ff_cold). Before trim: -3.0% (ss_cold) to +33.5% (ff_cold).
+     - Replica error -2.02% to +0.68% and 36 cycles in all 40 samples, final code at least 8 codes from a rail (ff_cold). Before trim: -3.0% (ss_cold) to +33.5% (ff_cold).
    * - F2
      - The comparator, the DAC's switches and inverters, the driver's enable inverters and the kit's buffers run from vdd, so at 2.0 V their thin oxide sees 2.0 V, above 1.95 V.
      - serious
      - The comparator, the DAC's steering switches and bit inverters and the driver's enable devices are thick oxide. The driver's cascode gate sits on its bias stack. The kit's code and cal_done buffers stay on vdd.
      - stress at 2.0 V: ``thin_oxide_stress_v``, ``standard_cell_stress_v``
-     - Largest voltage on a 1.8 V device outside the kit's cells 1.74 to 1.83 V, on the driver's common source and the DAC's driver-bias source. The kit's buffers see 2.03 V.
+     - Largest voltage on a 1.8 V device outside the kit's cells 1.66 to 1.80 V, on the driver's common source and the DAC's driver-bias source. The kit's buffers see 2.03 V.
    * - F3
      - The loop trims the replica, so the replica's own mismatch is written onto the main cell's bias.
      - moderate
@@ -180,8 +180,8 @@ The first cut was read against the specification and the plan, with short runs o
      - The 52:1 driver mirror at 0.5 V against the common source's 1.3 V draws 1.61 mA at -20 dBm at ff_cold, and the driver bench loads it with 50 ohm.
      - moderate
      - A 13:1 mirror of four unit fingers under a replica of the cascode, whose top sets the cascode gate, so the common source rests at the reference's drain voltage. The bench loads the driver with the splitter and both cells.
-     - driver_stage at every corner (``signoff sim``, extracted driver)
-     - Quiescent 0.523 to 0.525 mA at every corner and 1.04 mA at -20 dBm at ff_cold. driver_stage at tt: 10.28 dBm into the splitter at 9.56 mA, common source at 0.83 V at 2.0 V.
+     - driver_stage in ``signoff run signoff/driver.toml`` (extracted driver)
+     - Quiescent 0.524 to 0.525 mA at tt, ss_hot and ff_cold. At full drive 10.44 dBm into the splitter at 10.5 mA (tt), and the common source peaks at 0.84 V at 2.0 V (ff_cold).
    * - F7
      - The default reltol reverses sub-millivolt decisions of the first-cut comparator, and the loop's benches run at the default.
      - moderate

@@ -32,24 +32,24 @@ The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figur
 | Peak Vds of any power device, 2.0 V | 5.0 V max | 2.72 V | 2.53 V | 3.00 V | 2.82 V | sweep at 2.0 V |
 | Largest voltage across any MIM, 2.0 V | 5.0 V max | 3.16 V | 2.97 V | 3.22 V | 3.30 V | sweep at 2.0 V |
 | Drive at which the peaking cell turns on | printed | -7.5 dBm | -7.1 dBm | -7.0 dBm | -8.0 dBm | sweep |
-| Replica error after calibration | +-5% | -0.86% | -1.38% | -0.52% | -0.24% | calibration |
-| Replica error, 40 mismatch samples, 1.7 V, -20 C and 85 C | +-5% | -1.89% to +0.66% | | | | calibration |
-| Replica error, 20 mismatch samples each at ss_cold and ff_cold | +-5% | | | -2.02% to +0.67% | | calibration |
+| Replica error after calibration | +-5% | -0.84% | -1.37% | -0.53% | -0.24% | calibration |
+| Replica error, 40 mismatch samples, 1.7 V, -20 C and 85 C | +-5% | -1.90% to +0.65% | | | | calibration |
+| Replica error, 20 mismatch samples each at ss_cold and ff_cold | +-5% | | | -2.02% to +0.68% | | calibration |
 | Replica error before trim | printed | +17.7% | +12.3% | -3.0% | +33.5% | calibration |
 | Replica error before trim, 40 mismatch samples | printed | -5.0% to +22.4% | | | | calibration |
 | Final code's distance from the nearer rail | 2 codes min (own) | 19 | 22 | 29 | 11 | calibration |
 | Main cell's quiescent current after trim, against 2.56 mA | printed | -0.04% | -0.12% | +0.81% | -0.00% | calibration |
-| Largest voltage on a 1.8 V device, kit cells aside, 2.0 V | 1.95 V max (own) | STRESS_TT | STRESS_SSH | 1.74 V | STRESS_FF | stress at 2.0 V |
+| Largest voltage on a 1.8 V device, kit cells aside, 2.0 V | 1.95 V max (own) | 1.74 V | 1.66 V | 1.74 V | 1.80 V | stress at 2.0 V |
 | Least stability factor mu, 50 MHz to 5 GHz (at 5 GHz) | 1 min | 1.0048 | 1.0039 | 1.0038 | 1.0061 | stability |
 | Least stability factor mu, every block from its schematic | 1 min | 1.0060 | 1.0048 | 1.0046 | 1.0077 | stability_schematic |
 
 | Drawn block | Width x height | Area | Own row (its configuration) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| driver | 342.7 x 231.2 um | 79239 um2 | output into the splitter, 9 dBm min | 10.62 dBm | 9.71 dBm | 11.91 dBm |
+| driver | 342.7 x 231.2 um | 79239 um2 | output into the splitter, 9 dBm min | 10.44 dBm | 9.54 dBm | 11.31 dBm |
 | main_cell | 346.2 x 284.8 um | 98595 um2 | drain efficiency alone, 45% min | 54.7% | 50.8% | 56.9% |
-| peak_cell | 330.8 x 235.3 um | 77842 um2 | drain efficiency alone, 38% min | 45.2% | 43.1% | 46.8% |
+| peak_cell | 330.8 x 235.3 um | 77842 um2 | drain efficiency alone, 38% min | 49.2% | 46.4% | 51.1% |
 
-The drawn cells' rows come from `signoff run signoff/CELL.toml`, whose DRC and LVS pass. The extracted drain wiring is 616 fF on the main cell and 554 fF on the peaking cell (drain_wiring), and each class-E shunt MIM is smaller by it less the schematic's old 120 fF estimate. The drawn core is plotted in doc/core.png (`make plot`).
+The drawn blocks' rows come from `signoff run signoff/CELL.toml`, whose DRC and LVS pass, with the block extracted and its neighbours in the bench from their schematics. The extracted drain wiring is 616 fF on the main cell and 554 fF on the peaking cell (drain_wiring), and each class-E shunt MIM is smaller by it less the schematic's old 120 fF estimate. The drawn core is plotted in doc/core.png (`make plot`).
 
 The code and cal_done buffers are the kit's 1.8 V standard cells on vdd. At a 2.0 V supply their devices see up to 2.04 V (stress at 2.0 V), above the 1.95 V to which the kit characterises them. Every other 1.8 V device is held to 1.95 V.
 
