@@ -39,7 +39,7 @@ xgateres gate bias vss sky130_fd_pr__res_high_po w=2.85 l=4
 xinputcap in gate sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * common source under common gate
-* 52 fingers of 10 um
+* 52 fingers of 10 um, narrower ones compress early for no better efficiency
 xcommonsource mid gate vss vss sky130_fd_pr__nfet_01v8 w=520 l=0.15 nf=52 ad=75.4 as=78.3 pd=535.1 ps=555.7
 * two thick-oxide fingers for each common-source finger, shortest length for the lowest knee
 xcascode drain cascode_gate mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1040 l=0.5 nf=104 ad=150.8 as=153.7 pd=1070 ps=1091

@@ -21,7 +21,7 @@ xgatecap upper_gate vss sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
 
 * class-e shunt to vdd, 1.9 pf of the 4.4 pf c1
 * referenced to vdd so that it sees the drain swing less the supply
-* 0.52 pf less than the schematic's first value: the drawn drain wiring (drain_wiring) less its 0.12 pf estimate
+* The rest is the stack (1.4 pf), the coupling path (0.5 pf) and the drawn drain wiring (0.6 pf, drain_wiring).
 xshunt d vdd sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6
 
 * gate bias, 2.2 kohm into 27 pf

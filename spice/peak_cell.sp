@@ -21,7 +21,7 @@ xgatecap upper_gate vss sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
 
 * class-e shunt to vdd, 0.56 pf of the 3.0 pf c1
 * referenced to vdd so that it sees the drain swing less the supply
-* 0.46 pf less than the schematic's first value: the drawn drain wiring (drain_wiring) less its 0.12 pf estimate
+* The rest is the stack (1.4 pf), the coupling path (0.5 pf) and the drawn drain wiring (0.55 pf, drain_wiring).
 xshunt d vdd sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 
 * gate bias, 20 kohm from vb_peak bypassed by 10 pf
