@@ -144,3 +144,9 @@ Narrower driver for the line-up gain
 
 Driver quiescent current
    At 0.26 mA the tt sweep lost 1.1 points of peak PAE and 0.5 of back-off PAE. At 1.04 mA it gained 0.25 and 0.4 points but the line-up saturated from -5 dBm again. The mirror keeps 0.52 mA.
+
+Stress bench without the wells
+   The stress bench flattens the netlist itself to find every 1.8 V device. Once the cells' well junctions moved into cell_wells, which the configuration's include list defines and the cell netlists do not, it stopped on an unknown subcircuit at every corner. It now also reads the project's own files that the simulation header includes.
+
+Crossed runs with mismatch
+   The first ``make crossed`` ran the calibration bench with the mismatch samples of its rows, about 40 runs a corner. The crossed runs now pass ``--samples 0``, one run a corner.
