@@ -2,10 +2,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 
-.PHONY: all cosim layout plot system logic reset test unit signoff pending crossed clean
+.PHONY: all cosim layout plot system logic reset flow test unit signoff pending crossed clean
 DRAWN := driver main_cell peak_cell
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LOGIC_OUT ?= build/logic
+FLOW_OUT ?= build/flow
 
 all: cosim layout system
 
@@ -43,6 +44,9 @@ reset:
 	mkdir -p $(LOGIC_OUT)
 	iverilog -g2012 -o $(LOGIC_OUT)/cal_sar_reset_tb.vvp rtl/cal_sar.sv tb/cal_sar_reset_tb.sv
 	vvp -n $(LOGIC_OUT)/cal_sar_reset_tb.vvp
+
+flow:
+	flow/cal_sar.sh $(FLOW_OUT)
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -3,6 +3,10 @@
 
 module cal_sar_reset_tb;
 
+  localparam int UNKNOWN = 0;
+  localparam int IDEAL = 1;
+  localparam int TOGGLE = 2;
+
   logic       clk;
   logic       rst_n;
   logic       cmp;
@@ -10,6 +14,7 @@ module cal_sar_reset_tb;
   logic       cal_done;
   int unknown_outputs = 0;
   int samples = 0;
+  int comparator = UNKNOWN;
 
   cal_sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .cal_done(cal_done));
 
@@ -17,8 +22,39 @@ module cal_sar_reset_tb;
     samples++;
     if ($isunknown(code) || $isunknown(cal_done)) begin
       unknown_outputs++;
-      $display("unknown output after %0d samples: code %b, cal_done %b", samples, code, cal_done);
+      $display("unknown output after %0d samples at %0t: code %b, cal_done %b", samples, $time, code, cal_done);
     end
+  endtask
+
+  // the comparator answers on the falling edge, read on the next rising one
+  task automatic run(input int count);
+    repeat (count) begin
+      #125 clk = 1'b1;
+      #1 sample();
+      #124 clk = 1'b0;
+      case (comparator)
+        IDEAL:   cmp = (code >= 6'd20);
+        TOGGLE:  cmp = ~cmp;
+        default: cmp = 1'bx;
+      endcase
+      #1 sample();
+    end
+  endtask
+
+  // asserted off the clock edge, comparator unknown while held
+  task automatic reset(input int count);
+    #60 rst_n = 1'b0;
+    comparator = UNKNOWN;
+    cmp = 1'bx;
+    #1 sample();
+    run(count);
+  endtask
+
+  task automatic release_reset(input int mode);
+    comparator = mode;
+    cmp = (mode == TOGGLE) ? 1'b0 : (code >= 6'd20);
+    rst_n = 1'b1;
+    #1 sample();
   endtask
 
   initial begin
@@ -28,23 +64,25 @@ module cal_sar_reset_tb;
     #10 rst_n = 1'b0;
     #1 sample();
 
-    // clock runs with the comparator still unknown, reset held
+    // clock starts with the comparator still unknown, reset held
     clk = 1'b0;
-    repeat (4) begin
-      #125 clk = 1'b1;
-      #1 sample();
-      #124 clk = 1'b0;
-    end
+    #1 sample();
+    run(4);
 
-    // release, comparator known, then long enough for a whole search
-    cmp = 1'b0;
-    rst_n = 1'b1;
-    repeat (100) begin
-      #125 clk = 1'b1;
-      cmp = ~cmp;
-      #1 sample();
-      #124 clk = 1'b0;
-    end
+    // reset again in the middle of a search
+    release_reset(IDEAL);
+    run(15);
+    reset(3);
+
+    // a whole search to cal_done, then reset again after done
+    release_reset(IDEAL);
+    run(50);
+    if (cal_done !== 1'b1) $fatal(1, "cal_done not high before the reset after done");
+    reset(3);
+
+    // a comparator that never settles keeps the search restarting
+    release_reset(TOGGLE);
+    run(100);
 
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", unknown_outputs);

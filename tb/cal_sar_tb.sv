@@ -14,6 +14,27 @@ module cal_sar_tb;
   localparam int ALTERNATE = 3;
   localparam int EDGE_NOISE = 4;
   localparam int LATE_REFERENCE = 5;
+  localparam int MODEL = 6;
+
+  // bias loop, currents in uA and voltages in mV
+  localparam real BASE_CURRENT = 104.0;
+  localparam real STEP_CURRENT = 2.4;
+  localparam real REPLICA_RATIO = 4.0;
+  localparam real TARGET_CURRENT = 40.0;
+  localparam real SENSE_KOHM = 10.0;
+  localparam real GAIN_SIGMA = 0.08;
+  localparam real TARGET_SIGMA = 0.005;
+  localparam real SENSE_SIGMA = 0.001;
+  localparam real OFFSET_SIGMA_MV = 1.5;
+  localparam real SETTLING_NS = 107.0;
+  localparam real PI = 3.14159265358979;
+
+  // model start-ups
+  localparam int IN_RANGE = 0;
+  localparam int OUT_OF_RANGE = 1;
+  localparam int MODEL_STUCK_LOW = 2;
+  localparam int MODEL_STUCK_HIGH = 3;
+  localparam int NO_REFERENCE = 4;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -30,6 +51,22 @@ module cal_sar_tb;
   int seed = 915;
   logic toggle = 1'b0;
 
+  // 0.3 mV rms of comparator noise is an estimate, because the transistor benches are silent
+  real noise_mv = 0.3;
+  int model_seed = 2915;
+  int startups = 0;
+  int no_reference_done = 0;
+  int kind = IN_RANGE;
+  real gain = 1.0;
+  real target_error = 0.0;
+  real sense_error = 0.0;
+  real offset_mv = 0.0;
+  real replica = 0.0;
+  real worst_decision = 0.0;
+  real decision_mv;
+  real error_codes;
+  real worst_code_error = 0.0;
+
   cal_sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .cal_done(cal_done));
 
   always #(PERIOD / 2) clk = ~clk;
@@ -43,11 +80,67 @@ module cal_sar_tb;
       ALTERNATE:      cmp <= toggle;
       EDGE_NOISE:     cmp <= (code == threshold) ? ($random(seed) & 1) : (code > threshold);
       LATE_REFERENCE: cmp <= (cycles < late_cycles) ? 1'b0 : (code >= threshold);
+      MODEL:          ;
       default:        cmp <= (code >= threshold);
     endcase
   end
 
   always @(posedge clk) if (rst_n) cycles <= cycles + 1;
+
+  function automatic real uniform();
+    return (real'($unsigned($random(model_seed))) + 0.5) / 4294967296.0;
+  endfunction
+
+  function automatic real normal();
+    real radius;
+    radius = $sqrt(-2.0 * $ln(uniform()));
+    return radius * $cos(2.0 * PI * uniform());
+  endfunction
+
+  function automatic real static_replica(input int level);
+    return (kind == NO_REFERENCE) ? 0.0 : gain * (BASE_CURRENT + STEP_CURRENT * level) / REPLICA_RATIO;
+  endfunction
+
+  function automatic real target();
+    return (kind == NO_REFERENCE) ? 0.0 : TARGET_CURRENT * (1.0 + target_error);
+  endfunction
+
+  // code where the replica meets the target, offset included
+  function automatic real crossing(input real offset);
+    return ((target() * SENSE_KOHM - offset) / (SENSE_KOHM * (1.0 + sense_error) * gain / REPLICA_RATIO)
+            - BASE_CURRENT) / STEP_CURRENT;
+  endfunction
+
+  function automatic real code_volts();
+    return SENSE_KOHM * (1.0 + sense_error) * gain * STEP_CURRENT / REPLICA_RATIO;
+  endfunction
+
+  // the strongarm decides on the rising edge from the sense voltages of the cycle
+  // before, and its sr latch answers a few ns later, after the search has sampled
+  always @(posedge clk) begin
+    if (behaviour == MODEL) begin
+      decision_mv = SENSE_KOHM * ((1.0 + sense_error) * replica - target()) + offset_mv + noise_mv * normal();
+
+      // error of each decision that the search reads at the next edge (cycles 7 to 35 of 36)
+      if (rst_n && !cal_done && cycles % 4 == 2 && cycles % 36 >= 6 && kind != NO_REFERENCE) begin
+        error_codes = $abs(decision_mv - offset_mv
+                           - SENSE_KOHM * ((1.0 + sense_error) * static_replica(code) - target())) / code_volts();
+        if (error_codes > worst_decision) worst_decision = error_codes;
+      end
+
+      case (kind)
+        MODEL_STUCK_LOW:  cmp <= #5 1'b0;
+        MODEL_STUCK_HIGH: cmp <= #5 1'b1;
+        default:          cmp <= #5 (decision_mv > 0.0);
+      endcase
+    end
+  end
+
+  // vb_main settles over each cycle towards the code it holds
+  always @(negedge clk) begin
+    if (behaviour == MODEL)
+      replica = static_replica(code) + (replica - static_replica(code)) * $exp(-PERIOD / SETTLING_NS);
+  end
 
   task automatic fail(input string what);
     failures++;
@@ -79,6 +172,64 @@ module cal_sar_tb;
     checks++;
     repeat (WAIT) @(posedge clk);
     if (cal_done !== 1'b0) fail("cal_done rose");
+  endtask
+
+  // A search reads its final code r below and r + 1 above, and the bracket reads
+  // r - 1 below and r + 2 above (clamped to 0 and 63). With every decision that the
+  // search uses off by less than delta codes (noise and settling), r therefore lies in
+  // [x - delta - 1, x + delta], x being the code where the replica meets the target
+  // with the comparator's offset. For delta under half a code the bracket holds, so
+  // cal_done rises at cycle 36.
+  task automatic model_startup(input int startup_kind);
+    real ideal;
+    real bound_low;
+    real bound_high;
+    logic [5:0] final_code;
+
+    kind = startup_kind;
+    startups++;
+    target_error = TARGET_SIGMA * normal();
+    sense_error = SENSE_SIGMA * normal();
+    offset_mv = OFFSET_SIGMA_MV * normal();
+    case (kind)
+      IN_RANGE: begin
+        gain = 1.0 + GAIN_SIGMA * normal();
+        while (crossing(offset_mv) < 0.5 || crossing(offset_mv) > 62.5) gain = 1.0 + GAIN_SIGMA * normal();
+      end
+      OUT_OF_RANGE: gain = (uniform() < 0.5) ? 0.45 + 0.15 * uniform() : 1.6 + 0.4 * uniform();
+      default: gain = 1.0 + GAIN_SIGMA * normal();
+    endcase
+    replica = 0.0;
+    worst_decision = 0.0;
+    start(MODEL, 0);
+
+    checks++;
+    while (!cal_done && cycles < WAIT) @(posedge clk);
+    #1;
+    case (kind)
+      IN_RANGE: begin
+        bound_low = crossing(offset_mv) - worst_decision - 1.0;
+        bound_high = crossing(offset_mv) + worst_decision;
+        ideal = $floor(crossing(0.0));
+        if (!cal_done) fail("model: cal_done never rose");
+        else if (cycles > LIMIT && worst_decision < 0.5) fail("model: cal_done late");
+        else if (code < bound_low || code > bound_high) begin
+          fail("model: final code outside the search bound");
+          $display("  crossing %0.3f, worst decision %0.3f codes", crossing(offset_mv), worst_decision);
+        end
+        if ($abs(code - ideal) > worst_code_error) worst_code_error = $abs(code - ideal);
+      end
+      NO_REFERENCE: if (cal_done) no_reference_done++;
+      default: if (cal_done) fail("model: cal_done rose");
+    endcase
+
+    // frozen after done, the comparator still deciding
+    if (cal_done) begin
+      final_code = code;
+      repeat (8) @(posedge clk);
+      #1;
+      if (code !== final_code || cal_done !== 1'b1) fail("model: code moved after done");
+    end
   endtask
 
   initial begin
@@ -132,6 +283,20 @@ module cal_sar_tb;
     checks++;
     if (code !== 6'd11 || !cal_done) fail("code moved after done");
 
+    // real-number bias loop
+    if ($value$plusargs("noise_mv=%f", noise_mv)) $display("noise_mv = %0.3f", noise_mv);
+    repeat (300) model_startup(IN_RANGE);
+    repeat (40) model_startup(OUT_OF_RANGE);
+    repeat (10) model_startup(MODEL_STUCK_LOW);
+    repeat (10) model_startup(MODEL_STUCK_HIGH);
+
+    // With iref missing both sense nodes sit at vdd and each decision is the offset
+    // plus noise. Where noise rivals the offset, the bracket can pass by chance.
+    repeat (40) model_startup(NO_REFERENCE);
+
+    $display("startups = %0d", startups);
+    $display("largest_code_error = %0.0f", worst_code_error);
+    $display("no_reference_done = %0d", no_reference_done);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
