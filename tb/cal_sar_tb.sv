@@ -66,6 +66,8 @@ module cal_sar_tb;
   real decision_mv;
   real error_codes;
   real worst_code_error = 0.0;
+  real worst_replica_error = 0.0;
+  real largest_decision_error = 0.0;
 
   cal_sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .cal_done(cal_done));
 
@@ -218,6 +220,9 @@ module cal_sar_tb;
           $display("  crossing %0.3f, worst decision %0.3f codes", crossing(offset_mv), worst_decision);
         end
         if ($abs(code - ideal) > worst_code_error) worst_code_error = $abs(code - ideal);
+        if (worst_decision > largest_decision_error) largest_decision_error = worst_decision;
+        if ($abs(static_replica(code) / target() - 1.0) > worst_replica_error)
+          worst_replica_error = $abs(static_replica(code) / target() - 1.0);
       end
       NO_REFERENCE: if (cal_done) no_reference_done++;
       default: if (cal_done) fail("model: cal_done rose");
@@ -295,7 +300,9 @@ module cal_sar_tb;
     repeat (40) model_startup(NO_REFERENCE);
 
     $display("startups = %0d", startups);
+    $display("largest_decision_error_codes = %0.3f", largest_decision_error);
     $display("largest_code_error = %0.0f", worst_code_error);
+    $display("largest_replica_error_pct = %0.2f", 100.0 * worst_replica_error);
     $display("no_reference_done = %0d", no_reference_done);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
