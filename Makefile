@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 
-.PHONY: all cosim layout plot system logic reset test unit signoff pending crossed clean
+.PHONY: all cosim layout plot datasheet system logic reset test unit signoff pending crossed clean
 DRAWN := driver main_cell peak_cell
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LOGIC_OUT ?= build/logic
@@ -30,6 +30,13 @@ layout:
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py doc/core.png $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
+
+# curves of doc/datasheet.rst from the folder of a whole run, the one that holds spec/
+RUN ?= build/signoff/dpa915
+RUN_NAME ?= signoff run signoff/dpa915.toml at $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) -m doc.plots $(RUN) --out doc --name "$(RUN_NAME)"
 
 system: cosim layout
 	signoff sim signoff/dpa915.toml system --corner tt
