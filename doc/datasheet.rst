@@ -1,0 +1,548 @@
+dpa915 915 MHz Doherty power amplifier
+======================================
+
+dpa915 is a 915 MHz two-stage Doherty power amplifier for SKY130, for the transmitter of a battery-powered wireless sensor chip. It runs from a 1.7 V to 2.0 V buck supply between -20 C and 85 C and delivers at least 14 dBm of saturated output at 1.7 V, slow process and 85 C. A class-AB cascode driver feeds a plain splitter, whose high-pass branch drives a class-E main cell and whose low-pass branch drives a class-C peaking cell. The two cells meet in the compact reactive-compensation LC current combiner of *Design and Implementation of High Efficiency Power Amplifiers for 5G Applications* (Bachi, chapter 3, section 2.1.1), which is designed over the whole Doherty region.
+
+At every start-up, with the RF drive off, a 6-bit successive-approximation search (cal_sar, SystemVerilog) trims the main cell's bias until a 1:64 replica of the cell draws its target current. Only then is cal_done raised and the driver enabled.
+
+::
+
+                 +--------+   +----------+ HP  +-----------+   +--------------+
+     rf_in ----->| driver |-->| splitter |---->| main_cell |-->|              |
+      50 ohm     +--------+   |          | LP  +-----------+   |   combiner   |--> rf_out
+                     ^ en     |          |---->| peak_cell |-->| (+ feeds)    |    50 ohm
+                     |        +----------+     +-----------+   +--------------+
+                     |                          ^ vb_main ^ vb_peak
+      clk, rst_n --> cal_sar (SystemVerilog) --code--> bias_dac --> bias_core --> replica
+      cal_done <----/      ^ cmp                                          |
+                           +------------- comparator <-- sense pair <-----+
+      iref ------> bias_dac
+
+Each power cell is two stacked g5v0d10v5 switches. The upper switch sits in its own p-well over deep n-well with its body tied to its source, and its gate is held near vdd and coupled to the drain by a MIM. The cells are tuned for a 40 ohm load (R_L), so the combiner presents R_L(1 + j) to the main cell at 6 dB back-off and R_L at full drive. The peaking cell is biased at 0.3 of the main cell's bias (vb_main) by a resistor divider. The coils are lumped models with a Q of 12 and lie outside the drawn core. Capacitors are cap_mim_m3_1 and resistors are res_high_po.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - rf_in
+     - input
+     - RF drive from a 50 ohm source, 915 MHz, full drive 0 dBm available
+   * - rf_out
+     - output
+     - RF into the 50 ohm antenna load
+   * - vdd
+     - supply
+     - 1.7 V to 2.0 V from the chip's buck
+   * - vss
+     - ground
+     - chip ground
+   * - iref
+     - input
+     - reference current, 10 uA into the pin
+   * - clk
+     - input
+     - 4 MHz clock, 0 to vdd
+   * - rst_n
+     - input
+     - reset, active low; calibration starts when it rises
+   * - cal_done
+     - output
+     - high when the bias is trimmed and checked; the RF drive may start
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 34
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Notes
+   * - Supply (vdd)
+     - 1.7 V
+     - 1.8 V
+     - 2.0 V
+     - fed through 0.2 ohm in the testbenches
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+     -
+   * - Carrier
+     -
+     - 915 MHz
+     -
+     -
+   * - Available drive at rf_in
+     - -20 dBm
+     -
+     - 0 dBm
+     - 50 ohm source, 10 ns ramp; 0 dBm is full drive
+   * - Load at rf_out
+     -
+     - 50 ohm
+     -
+     -
+   * - Reference current (iref)
+     -
+     - 10 uA
+     -
+     - into the pin; every bias current is a ratio of it
+   * - Clock (clk)
+     -
+     - 4 MHz
+     -
+     - 0 to vdd through 50 ohm with 2 ns edges in the testbenches
+   * - RF drive before cal_done
+     -
+     - off
+     -
+     - calibration runs with the RF drive off
+
+Saturated output (Psat) is the output power at full drive. Back-off is taken 6 dB below each corner's own Psat. PAE is (Pout - Pin) / Pdc, with Pout the fundamental power in the 50 ohm load, Pin the power delivered into rf_in, and Pdc everything drawn from vdd, bias and logic included.
+
+Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C) and ff_cold (2.0 V, -20 C), with resistors and capacitors at their high corner at ss and their low corner at ff. Rows marked "at 2.0 V" rerun the bench at each corner's process and temperature with a 2.0 V supply. Mismatch runs use fixed seeds.
+
+Results
+-------
+
+Each figure names its run and its netlist. "Extracted" means the drawn driver, main_cell and peak_cell as extracted from their layout, with the fingers of each transistor merged, together with the schematics of every other block (splitter, combiner, coils, bias DAC, bias core, replica, comparator). signoff prints such rows as met "on the schematic" because the undrawn blocks stay schematics. Schematics carry the kit's models and junction areas, and estimated wire loads only on nets that no drawn block owns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - Run
+     - Command
+     - Source
+   * - A
+     - ``signoff run signoff/dpa915.toml``, in CI
+     - commits 910908b and c9a8c93, whose circuits are the same
+   * - B
+     - ``signoff run signoff/driver.toml``, ``signoff/main_cell.toml`` and ``signoff/peak_cell.toml``
+     - as run A
+   * - C
+     - ``make logic`` and ``make reset``, the commands of the logic and reset benches
+     - commit 7c42cbd
+   * - D
+     - ``signoff sim signoff/dpa915.toml sweep`` at tt and ss_hot, whose figures equal run A's
+     - commit 7c42cbd
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 9 9 9 9 12 4 10
+
+   * - Figure
+     - Specification
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench
+     - Run
+     - Netlist
+   * - Output power after start-up, full drive
+     - 14 dBm min
+     - 16.36 dBm
+     - 14.97 dBm
+     - 15.99 dBm
+     - 17.69 dBm
+     - system
+     - A
+     - extracted
+   * - Clock cycles from reset to cal_done
+     - 40 max
+     - 36
+     - 36
+     - 36
+     - 36
+     - system
+     - A
+     - extracted
+   * - Saturated output power (Psat)
+     - 14 dBm min at ss_hot
+     - 16.36 dBm
+     - 14.97 dBm
+     - 15.99 dBm
+     - 17.69 dBm
+     - sweep
+     - A
+     - extracted
+   * - Peak PAE
+     - 30% min
+     - 41.7%
+     - 36.6%
+     - 41.5%
+     - 44.7%
+     - sweep
+     - A
+     - extracted
+   * - PAE at 6 dB back-off
+     - 20% min, 30% at tt (stretch)
+     - 25.4%
+     - 22.2%
+     - 27.6%
+     - 27.5%
+     - sweep
+     - A
+     - extracted
+   * - Supply current at Psat
+     - 100 mA max at tt
+     - 57.9 mA
+     -
+     -
+     -
+     - sweep
+     - A
+     - extracted
+   * - Available drive at which the peaking cell turns on
+     - printed
+     - -7.5 dBm
+     - -7.1 dBm
+     - -7.0 dBm
+     - -8.0 dBm
+     - sweep
+     - A
+     - extracted
+   * - Peak Vds of any power device, full drive
+     - 5.0 V max at 2.0 V
+     - 2.72 V
+     - 2.53 V
+     - 3.00 V
+     - 2.82 V
+     - sweep at 2.0 V
+     - A
+     - extracted
+   * - Largest voltage across any MIM, full drive
+     - 5.0 V max at 2.0 V
+     - 3.16 V
+     - 2.97 V
+     - 3.22 V
+     - 3.30 V
+     - sweep at 2.0 V
+     - A
+     - extracted
+   * - Replica current error after calibration, comparator offset included
+     - +-5%
+     - -0.84%
+     - -1.37%
+     - -0.53%
+     - -0.24%
+     - calibration
+     - A
+     - extracted
+   * - Replica current error before trim
+     - printed
+     - +17.7%
+     - +12.3%
+     - -3.0%
+     - +33.5%
+     - calibration
+     - A
+     - extracted
+   * - Final code's distance from the nearer end of the DAC
+     - 2 codes min (own)
+     - 19
+     - 22
+     - 29
+     - 11
+     - calibration
+     - A
+     - extracted
+   * - Main cell's quiescent current after trim, against 2.56 mA
+     - printed
+     - -0.04%
+     - -0.12%
+     - +0.81%
+     - -0.00%
+     - calibration
+     - A
+     - extracted
+   * - Largest voltage on a 1.8 V device outside the kit's standard cells, start-up and full drive
+     - 1.95 V max at 2.0 V (own)
+     - 1.74 V
+     - 1.66 V
+     - 1.74 V
+     - 1.80 V
+     - stress at 2.0 V
+     - A
+     - extracted
+   * - Least stability factor mu, 50 MHz to 5 GHz, calibrated bias
+     - 1 min
+     - 1.0048
+     - 1.0039
+     - 1.0038
+     - 1.0061
+     - stability
+     - A
+     - extracted
+   * - Least stability factor mu, every block from its schematic
+     - 1 min
+     - 1.0060
+     - 1.0048
+     - 1.0046
+     - 1.0077
+     - stability_schematic
+     - A
+     - schematic
+   * - Model PAE at 6 dB back-off less the transistors' PAE
+     - +-3 points
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - model
+     -
+     - model
+   * - PAE at 6 dB back-off
+     - printed
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - model
+     -
+     - model
+   * - AM-PM over the top 6 dB of output
+     - 10 deg max (stretch)
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - model
+     -
+     - model
+   * - Two-tone IMD3
+     - printed
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - model
+     -
+     - model
+   * - Available drive at which the peaking cell turns on
+     - printed
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - model
+     -
+     - model
+
+The least stability factor falls at 5 GHz, the top of the range, at every corner. Rows marked own are the project's, not the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 22 10 4 16
+
+   * - Figure in mismatch
+     - Specification
+     - Samples
+     - Conditions
+     - Range
+     - Run
+     - Bench, netlist
+   * - Replica current error after calibration
+     - +-5%
+     - 40
+     - typical process, 1.7 V, -20 C and 85 C
+     - -1.90% to +0.65%
+     - A
+     - calibration, extracted
+   * - Replica current error after calibration
+     - +-5%
+     - 40
+     - ss_cold and ff_cold, 20 each
+     - -2.02% to +0.68%
+     - A
+     - calibration, extracted
+   * - Replica current error before trim
+     - printed
+     - 40
+     - typical process, 1.7 V, -20 C and 85 C
+     - -5.0% to +22.4%
+     - A
+     - calibration, extracted
+   * - Clock cycles from reset to cal_done
+     - 40 max
+     - 40
+     - ss_cold and ff_cold, 20 each
+     - 36
+     - A
+     - calibration, extracted
+   * - Main cell's quiescent current after trim, against 2.56 mA
+     - printed
+     - 80
+     - both of the above
+     - -3.0% to +8.4%
+     - A
+     - calibration, extracted
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 24 6 14
+
+   * - Logic figure
+     - Specification
+     - Result
+     - Run
+     - Netlist
+   * - Failures of the self-checking search bench
+     - 0 max
+     - 0 in 121 checks
+     - C
+     - SystemVerilog, Icarus
+   * - Unknown outputs after reset
+     - 0 max
+     - 0 in 105 samples
+     - C
+     - SystemVerilog, Icarus
+   * - Worst setup slack, slow and fast corners, 5% derate
+     - 0 ns min
+     - not yet run
+     -
+     - OpenROAD flow
+   * - Worst hold slack, slow and fast corners, 5% derate
+     - 0 ns min
+     - not yet run
+     -
+     - OpenROAD flow
+   * - Routing and design-rule violations
+     - 0 max
+     - not yet run
+     -
+     - OpenROAD flow
+
+Curves
+------
+
+Output power and PAE against available drive, from the sweep bench (run D, extracted). The sweep calibrates the bias and then steps the drive from -20 dBm to full drive in 1 dB steps. The plot holds the corners of run D. ``make datasheet`` redraws it at every corner from a whole run.
+
+.. image:: output_power.png
+
+The main cell's load over the Doherty region, as its fundamental drain voltage over its branch current, from the last step below 6 dB back-off to full drive (run D, extracted). The combiner is designed for R_L(1 + j) at back-off and R_L at full drive.
+
+.. image:: main_load.png
+
+AM-PM and two-tone IMD3 against output power come from the model bench at tt, which has not yet run.
+
+The drawn core, left to right driver, main_cell and peak_cell (``make plot``).
+
+.. image:: core.png
+
+Calibration
+-----------
+
+The DAC current flows into a diode-connected g5v0d10v5 in bias_core, so vb_main follows the threshold of the process and temperature, and the trim removes only what tracking cannot. The replica's drain current flows through one sense resistor from vdd, and the target, 4 x iref (40 uA), through its matched twin. On each clock the StrongARM comparator compares the two voltages, and cmp is high while the replica draws more than the target. The DAC gives 0.65 to 1.59 of its nominal 160 uA in 2.4 uA steps (1.5% of nominal), with mid-scale (code 32) at 1.13. At the trimmed code the main cell draws 64 x 40 uA (2.56 mA) at rest.
+
+Cycle 0 ends at the first clock edge after rst_n rises. The code is set at the start of a cycle and the comparator's answer is taken at the edge that ends it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cycle
+     - Action
+   * - 0 to 3
+     - code at mid-scale (32), bias and sense nodes settle
+   * - 4 to 27
+     - four cycles a bit (set, settle, settle, compare), MSB first. A bit is cleared when cmp is high at its compare
+   * - 28 to 31
+     - bracket check below: the code one below the result (clamped at 0) must read low
+   * - 32 to 35
+     - bracket check above: the code two above the result (clamped at 63) must read high
+   * - 36
+     - cal_done high from the 36th edge, code back at the result and frozen, driver enabled
+
+The search takes 36 cycles, 9 us at 4 MHz. If either bracket check fails, as it does with iref missing, vdd still ramping or a stuck comparator, the search restarts from mid-scale at cycle 0 and cal_done stays low. The code is held until the next reset. The check skips the final code and compares two codes above it, so a comparator that answers at random at one code still passes it (logic bench). The late_iref bench starts with iref arriving 2 us after reset and holds that cal_done does not rise before a whole search with iref present and that the replica is then within 5%. The settling bench prints vb_main's largest residual at a compare against a fully settled search, with both gate bias networks in place.
+
+The budget of the replica row is quantisation 1.5%, target mirror 1.5%, sense resistor mismatch 0.5% and comparator offset 1.2%, all 3 sigma.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 12 26 10 10 10
+
+   * - Drawn block
+     - Width x height
+     - Area
+     - Own row (run B, extracted)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - driver
+     - 342.7 x 231.2 um
+     - 79239 um2
+     - output into the splitter, 9 dBm min
+     - 10.44 dBm
+     - 9.54 dBm
+     - 11.31 dBm
+   * - main_cell
+     - 346.2 x 284.8 um
+     - 98595 um2
+     - drain efficiency alone, 45% min
+     - 54.7%
+     - 50.8%
+     - 56.9%
+   * - peak_cell
+     - 330.8 x 235.3 um
+     - 77842 um2
+     - drain efficiency alone, 38% min
+     - 49.2%
+     - 46.4%
+     - 51.1%
+
+The three drawn blocks take 255676 um2 together (run B, where DRC and LVS pass). The splitter, combiner, bias DAC, bias core, replica, comparator and the calibration logic are not drawn, and the coils lie outside the core. The extracted drain wiring is 616 fF on the main cell and 554 fF on the peaking cell, and each class-E shunt MIM is smaller by it less the schematic's 120 fF estimate (drain_wiring bench, run A).
+
+Conditions not met or not checked
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Condition
+     - Status
+   * - PAE at 6 dB back-off at tt, 30% (stretch)
+     - Missed, 25.4% (sweep, run A, extracted).
+   * - Class-E switching
+     - Not reached (Design review, Review of the first cut, F5). Each cell reaches 2.4 x vdd at its drain and 54 to 59% drain efficiency alone, against about 3 x vdd for class-E switching, because the stack's middle node charges at each turn-off and is dumped at turn-on. Four recorded attempts fell short, and the first-cut cells are kept.
+   * - Peaking cell's share at back-off
+     - Missed (Design review, R5). At 6 dB back-off the peaking cell draws 9.7% of the main's DC current at tt and 7.9% at ss_hot, against 5%.
+   * - Current phase between the cells
+     - Missed (Design review, R6). Once the peaking cell conducts, the phase of its drain current against the main's runs from -129 to -52 degrees at tt, against -90 +- 13 degrees, and the main's drain voltage moves 1.05 dB over the top 6 dB against 0.5 dB. The splitter's phase is centred between the MIM corners, which costs the -90 degrees.
+   * - Comparator offset
+     - The budget of 4 mV (3 sigma) is missed, about 4.5 mV from 10 mismatch samples of the comparator bench at ff_cold. The replica rows, which include the offset, hold in every sample.
+   * - Thin oxide of the kit's buffers
+     - The code and cal_done buffers are the kit's 1.8 V standard cells on vdd. At a 2.0 V supply their devices see up to 2.04 V (stress at 2.0 V, run A), above the 1.95 V to which the kit characterises them. No limit is held on this figure.
+   * - Main cell's quiescent current in mismatch
+     - The loop trims the replica, so the replica's own mismatch is written onto the main cell. The main cell's current after trim is printed, -3.0% to +8.4% in 80 mismatch samples, and has no limit.
+   * - Real-number model
+     - Not yet run: model agreement, AM-PM, IMD3 and the model's long sweeps.
+   * - Logic flow
+     - Not yet run: setup and hold slack and routing violations.
+   * - Crossed corners
+     - The crossings of process, supply, temperature and passives outside the four corners run each block's shortest bench outside CI (``make crossed``, Design review, Crossed corners). No locked row reaches them.
+   * - Noise
+     - Not checked. ngspice has no periodic noise analysis.
+   * - Harmonics and load mismatch
+     - Not checked. No bench measures harmonic output or a load other than 50 ohm.
+   * - P-well junction capacitance
+     - The extraction keeps its own linear copy of the cells' well junctions beside the kit's diodes, so their depletion capacitance is counted twice (Design review, D2).
+   * - 2.45 GHz variant
+     - Not started. It belongs to a later release.
+
+The open items of the sign-off are listed by ``make pending``.
