@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/cal_sar_cosim.so
 
-.PHONY: all cosim layout plot system logic reset test unit signoff pending crossed clean
+.PHONY: all cosim layout plot system logic reset test unit signoff pending crossed clean model model_rerun
 DRAWN := driver main_cell peak_cell
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LOGIC_OUT ?= build/logic
@@ -33,6 +33,19 @@ plot: layout
 
 system: cosim layout
 	signoff sim signoff/dpa915.toml system --corner tt
+
+# block runs, the real-number model and the whole IP to compare with, at one corner
+CORNER ?= tt
+MODEL_DIR ?= build/signoff/dpa915.sim.model/spec/model/$(CORNER)
+
+model: cosim layout
+	signoff sim signoff/dpa915.toml model --corner $(CORNER)
+
+# the model's sweeps and two-tone run again, on the parameters that the model bench left in MODEL_DIR
+model_rerun:
+	test -f $(MODEL_DIR)/model_params.txt || { echo "no $(MODEL_DIR)/model_params.txt, run make model first"; exit 1; }
+	iverilog -g2012 -o $(MODEL_DIR)/model.vvp model/dpa915.sv model/dpa915_tb.sv
+	cd $(MODEL_DIR) && vvp -n model.vvp
 
 logic:
 	mkdir -p $(LOGIC_OUT)

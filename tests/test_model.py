@@ -1,0 +1,158 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from meas import model, rf
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FULL = model.FULL_DRIVE
+
+
+def linear_driver(gain, idd=5e-3, phase=0.0):
+    return [(0.0, 0.0, 0.0, phase, idd), (FULL, FULL ** 2 / 400, gain * FULL, phase, idd)]
+
+
+def run(folder, tables):
+    model.write(os.path.join(folder, "model_params.txt"), model.parameter_lines("test", 32, tables))
+    model.run_model(str(folder), ROOT)
+    return (model.read_csv(os.path.join(folder, "model_sweep.csv"), model.SWEEP_COLUMNS),
+            model.read_csv(os.path.join(folder, "model_imd3.csv"), model.IMD3_COLUMNS))
+
+
+def test_cubic_gives_textbook_two_tone_products(tmp_path):
+    # y = x - a x^3 as an envelope: each tone A - 2.25 a A^3, each product 0.75 a A^3
+    a = 0.5
+    split = np.linspace(0, 0.5, 61)
+    stage = [(s, s - 0.75 * a * s ** 3, 0.0, 20e-3, 10e-3, 0.0) for s in split]
+    _, imd3 = run(tmp_path, {1.8: (1e-3, linear_driver(1.0), stage)})
+    rows = model.at_supply(imd3, 1.8)
+    tone = model.emf(np.arange(-30, -2.9, 0.5)) / 2
+    assert len(rows["imd3_dbc"]) == len(tone)
+    expected_total = 10 * np.log10(2 * (tone - 2.25 * a * tone ** 3) ** 2 / 100 / 1e-3)
+    expected_imd3 = 20 * np.log10(0.75 * a * tone ** 2 / (1 - 2.25 * a * tone ** 2))
+    assert rows["pout_total_dbm"] == pytest.approx(expected_total, abs=0.01)
+    strong = tone > 0.08
+    assert rows["imd3_dbc"][strong] == pytest.approx(expected_imd3[strong], abs=0.3)
+
+
+def test_composition_gives_known_pae_and_supply_line(tmp_path):
+    # splitter at twice the drive emf, output equal to it, 0.5 + 5 + 20 mA at 1.8 V and 0.5 + 5 + 30 mA at 2.0 V
+    tables = {1.8: (0.5e-3, linear_driver(2.0), [(0.0, 0.0, 0.0, 20e-3, 20e-3, 0.0), (2.0, 2.0, 0.0, 20e-3, 20e-3, 0.0)]),
+              2.0: (0.5e-3, linear_driver(2.0), [(0.0, 0.0, 0.0, 30e-3, 20e-3, 0.0), (2.0, 2.0, 0.0, 30e-3, 20e-3, 0.0)])}
+    sweep, _ = run(tmp_path, tables)
+    full = {vdd: {name: values[-1] for name, values in model.at_supply(sweep, vdd).items()} for vdd in (1.7, 1.8, 2.0)}
+    pout = (2 * FULL) ** 2 / 100
+    assert full[1.8]["pout_dbm"] == pytest.approx(10 * math.log10(pout / 1e-3), abs=1e-3)
+    assert full[1.8]["gain_db"] == pytest.approx(10 * math.log10(pout / 1e-3), abs=1e-3)
+    assert full[1.8]["idd_ma"] == pytest.approx(25.5, abs=1e-3)
+    assert full[1.8]["pae_pct"] == pytest.approx(100 * (pout - 1e-3) / (1.8 * 25.5e-3), abs=0.01)
+    assert full[2.0]["idd_ma"] == pytest.approx(35.5, abs=1e-3)
+    # 1.7 V lies beyond the tables, on the line through 1.8 and 2.0 V
+    assert full[1.7]["idd_ma"] == pytest.approx(20.5, abs=1e-3)
+    assert full[1.7]["pae_pct"] == pytest.approx(100 * (pout - 1e-3) / (1.7 * 20.5e-3), abs=0.01)
+
+
+def test_known_phase_law_gives_am_pm(tmp_path):
+    # output phase 40 degrees a volt of splitter swing, splitter at twice the drive
+    for slope in (40.0, -40.0):
+        stage = [(0.0, 0.0, 0.0, 20e-3, 20e-3, 0.0), (2.0, 2.0, 2 * slope, 20e-3, 20e-3, 0.0)]
+        sweep, _ = run(tmp_path, {1.8: (1e-3, linear_driver(2.0), stage)})
+        rows = model.at_supply(sweep, 1.8)
+        assert rows["phase_deg"][-1] == pytest.approx(slope * 2 * FULL, abs=0.01)
+        spread = model.am_pm_spread(rows["pout_dbm"], rows["phase_deg"])
+        assert spread == pytest.approx(40 * 2 * FULL * (1 - 10 ** (-6 / 20)), abs=0.3)
+
+
+def test_am_pm_spread_over_the_top_only():
+    pout = [0.0, 5.0, 10.0, 12.0, 14.0, 16.0]
+    assert model.am_pm_spread(pout, [90, 50, 10, 3, 1, 0]) == pytest.approx(10)
+    assert model.am_pm_spread(pout, [-90, -50, -10, -3, -1, 0]) == pytest.approx(10)
+    assert model.am_pm_spread(pout, [0, 0, 178, -178, -176, 179]) == pytest.approx(6)
+
+
+def test_imd3_at_interpolates_and_fails_outside():
+    assert model.imd3_at([0.0, 4.0, 8.0], [-40.0, -30.0, -10.0], 6.0) == pytest.approx(-20.0)
+    with pytest.raises(rf.NoFigure):
+        model.imd3_at([0.0, 4.0, 8.0], [-40.0, -30.0, -10.0], 9.0)
+    with pytest.raises(rf.NoFigure):
+        model.imd3_at([0.0, 4.0, 3.0], [-40.0, -30.0, -10.0], 2.0)
+
+
+def write_params(folder, text):
+    with open(os.path.join(folder, "model_params.txt"), "w") as handle:
+        handle.write(text)
+
+
+GOOD = ("bias 1.8 1e-3\n"
+        "driver 1.8 0 0 0 0 5e-3\ndriver 1.8 0.632456 1e-3 1.2 0 5e-3\n"
+        "stage 1.8 0 0 0 20e-3 20e-3 0\nstage 1.8 2.0 2.0 0 20e-3 20e-3 0\n")
+
+
+@pytest.mark.parametrize("text", [
+    GOOD.replace("driver 1.8 0.632456 1e-3 1.2 0 5e-3", "driver 1.8 0.632456 1e-3 x 0 5e-3"),
+    GOOD.replace("stage 1.8 2.0 2.0 0 20e-3 20e-3 0", "stage 1.8 2.0 2.0 0 20e-3"),
+    GOOD.replace("bias 1.8 1e-3", "bais 1.8 1e-3"),
+    GOOD.replace("bias 1.8 1e-3\n", ""),
+    GOOD.replace("driver 1.8 0.632456", "driver 1.8 0.0"),
+    "# empty\n",
+])
+def test_garbled_parameters_fail(tmp_path, text):
+    write_params(tmp_path, GOOD)
+    model.run_model(str(tmp_path), ROOT)
+    write_params(tmp_path, text)
+    with pytest.raises(model.ModelFailed):
+        model.run_model(str(tmp_path), ROOT)
+
+
+def test_missing_parameters_fail(tmp_path):
+    with pytest.raises(model.ModelFailed):
+        model.run_model(str(tmp_path), ROOT)
+
+
+def test_csv_missing_or_garbled_fails(tmp_path):
+    path = os.path.join(tmp_path, "sweep.csv")
+    with pytest.raises(model.ModelFailed):
+        model.read_csv(path, ["drive_dbm"])
+    model.write(path, ["drive_dbm,pout_dbm", "-1.0,10.0", "0.0,11.0"])
+    assert list(model.read_csv(path, ["drive_dbm"])["pout_dbm"]) == [10.0, 11.0]
+    with pytest.raises(model.ModelFailed):
+        model.read_csv(path, ["gain_db"])
+    model.write(path, ["drive_dbm,pout_dbm", "-1.0,10.0", "0.0,nan"])
+    with pytest.raises(model.ModelFailed):
+        model.read_csv(path, ["drive_dbm"])
+    model.write(path, ["drive_dbm,pout_dbm", "-1.0,10.0", "0.0"])
+    with pytest.raises(model.ModelFailed):
+        model.read_csv(path, ["drive_dbm"])
+
+
+def test_block_instances_take_the_top_level_on_their_own_supply():
+    top = open(os.path.join(ROOT, "spice", "dpa915.sp")).read()
+    found = model.core_instances(top)
+    line = model.renamed(found["xdriverfeed"], {"vdd": "vdd_driver", "vss": "0"})
+    assert line.split()[:3] == ["xdriverfeed", "vdd_driver", "drv_drain"]
+    assert model.renamed("xmain g_main gb_main vb_main d_main main_middle main_deep vdd vss main_cell",
+                         {"vdd": "vdd_stage", "vss": "0"}).split()[-3:] == ["vdd_stage", "0", "main_cell"]
+    with pytest.raises(model.ModelFailed):
+        model.core_instances("* no core\n")
+
+
+def test_stage_table_refuses_a_falling_splitter_voltage():
+    rows = [{"stage_idd": 2e-3, "main_idc": 2e-3, "peak_idc": 0.0}]
+    for split in (0.1, 0.3, 0.2):
+        rows.append({"drv_out": complex(split, 0), "rf_out": complex(0, 2 * split), "stage_idd": 5e-3,
+                     "main_idc": 5e-3, "peak_idc": 0.0})
+    with pytest.raises(model.ModelFailed):
+        model.stage_table(rows)
+    table = model.stage_table(rows[:3])
+    assert [row[0] for row in table] == [0.0, 0.1, 0.3]
+    assert table[1][2] == pytest.approx(90.0)
+    assert table[0][2] == pytest.approx(90.0)
+
+
+def test_staircase_holds_each_level_for_its_step():
+    points, end = model.staircase([0.1, 0.2], 1e-7, 2e-8)
+    values = [float(word) for word in points.split()]
+    assert list(zip(values[::2], values[1::2]))[-2:] == [(pytest.approx(1.2e-7 + 1e-12), 0.2), (pytest.approx(1.4e-7), 0.2)]
+    assert end == pytest.approx(1.4e-7)
