@@ -16,8 +16,8 @@ T_RF = 10.6e-6
 
 # whole ip: 0.5 db steps over the top 16 db, the comparison's own grid
 TRANSISTOR_DBM = [-16 + 0.5 * step for step in range(33)]
-# block runs: coarser grids of their own
-DRIVER_DBM = [-25, -19, -15, -12, -10, -8.5, -7.2, -6, -4.5, -3, -1.5, 0]
+# block runs: coarser grids of their own, off the whole IP's levels but for full drive
+DRIVER_DBM = [-25, -19, -15.2, -12.2, -10.2, -8.7, -7.3, -5.8, -4.3, -2.8, -1.3, 0]
 # available from 50 ohm at the splitter input, past the driver's full swing at every corner
 STAGE_DBM = [-22, -16, -11, -7, -3, 1, 4, 6.5, 8.5, 10, 11.5, 13.5]
 

@@ -156,3 +156,47 @@ def test_staircase_holds_each_level_for_its_step():
     values = [float(word) for word in points.split()]
     assert list(zip(values[::2], values[1::2]))[-2:] == [(pytest.approx(1.2e-7 + 1e-12), 0.2), (pytest.approx(1.4e-7), 0.2)]
     assert end == pytest.approx(1.4e-7)
+
+
+def staircase_columns(levels, cycles, per_cycle=64, settle_cycles=20):
+    """A drive staircase whose output leads the source by 90 degrees at three times its emf, 50 mA from 1.8 V."""
+    period = 1 / model.CARRIER
+    count = (settle_cycles + cycles * len(levels)) * per_cycle
+    t = np.arange(count + 1) * period / per_cycle
+    index = np.clip((t / period - settle_cycles) // cycles, -1, len(levels) - 1).astype(int)
+    level = np.where(index < 0, 0.0, np.asarray(levels)[np.maximum(index, 0)])
+    source = level * np.sin(2 * math.pi * model.CARRIER * t)
+    return {"time": t, "v(amplitude)": level, "v(rf_source)": source, "v(rf_in)": source / 2,
+            "v(rf_out)": 3 * level * np.cos(2 * math.pi * model.CARRIER * t), "i(vsupply)": np.full_like(t, -0.05),
+            "v(vdd)": np.full_like(t, 1.8), "main_idc": np.full_like(t, 0.02), "peak_idc": level * 0.01}
+
+
+def test_whole_rows_from_a_known_staircase():
+    levels = [model.emf(dbm) for dbm in model.TRANSISTOR_DBM]
+    rows = model.whole_rows(staircase_columns(levels, model.STEP_CYCLES))
+    assert [row["drive_dbm"] for row in rows] == pytest.approx(model.TRANSISTOR_DBM, abs=1e-3)
+    full = rows[-1]
+    pout, pin = (3 * FULL) ** 2 / 100, FULL ** 2 / 400
+    assert full["pout_dbm"] == pytest.approx(10 * math.log10(pout / 1e-3), abs=0.01)
+    assert full["phase_deg"] == pytest.approx(90.0, abs=0.5)
+    assert full["pae_pct"] == pytest.approx(100 * (pout - pin) / 0.09, abs=0.1)
+    assert full["peak_idc_ma"] == pytest.approx(10 * FULL, rel=1e-3)
+    with pytest.raises(model.ModelFailed):
+        model.whole_rows(staircase_columns(levels[:-1], model.STEP_CYCLES))
+
+
+def test_block_rows_keep_the_zero_drive_step():
+    levels = [model.emf(dbm) for dbm in (-20.0, -10.0)]
+    columns = staircase_columns(levels, model.BLOCK_CYCLES)
+    for name, current in (("bias", 1e-3), ("driver", 5e-3), ("stage", 30e-3)):
+        columns[f"i(v{name})"] = np.full_like(columns["time"], -current)
+    columns["v(drv_out)"] = columns.pop("v(rf_in)")
+    rows = model.block_rows(columns, 2)
+    assert [row["level"] for row in rows] == pytest.approx([0.0] + levels)
+    assert rows[0]["stage_idd"] == pytest.approx(30e-3)
+    table = model.stage_table(rows)
+    assert table[2][0] == pytest.approx(levels[1] / 2, rel=1e-3)
+    assert table[2][1] == pytest.approx(3 * levels[1], rel=1e-3)
+    assert table[2][2] == pytest.approx(90.0, abs=0.5)
+    with pytest.raises(model.ModelFailed):
+        model.block_rows(columns, 3)
