@@ -1,13 +1,13 @@
 module dpa915 #(
     parameter PARAMETERS = "model_params.txt"
 ) (
-    input  real drive_v,
+    input  real drive_v,     // emf of the 50 ohm source, volts peak
     input  real drive_deg,
-    input  real vdd,
-    output real out_v,
+    input  real vdd,         // supply behind the benches' 0.2 ohm
+    output real out_v,       // across the 50 ohm load, volts peak
     output real out_deg,
     output real idd_a,
-    output real pin_w,
+    output real pin_w,       // delivered into rf_in
     output real main_idc_a,
     output real peak_idc_a
 );
