@@ -150,3 +150,27 @@ Stress bench without the wells
 
 Crossed runs with mismatch
    The first ``make crossed`` ran the calibration bench with the mismatch samples of its rows, about 40 runs a corner. The crossed runs now pass ``--samples 0``, one run a corner.
+
+Power-stage table from -8 dBm
+   The model's first power-stage run started at 0.14 V at the splitter input, so the model drew one straight line from zero drive to that point, where the stage's gain rises from 1.05 to 1.33. The run now starts at -22 dBm. At tt the model's back-off PAE moved from 25.95% to 25.87%, against 25.39% on transistors.
+
+Power stage driven from 50 ohm
+   At the same splitter-input voltage the stage gives less output and less phase from a 50 ohm source than behind the driver: up to 2.1 dB and 26 degrees near -12 dBm of drive at ff_cold, where the main cell leaves class AB, and under 0.4 dB and 7 degrees from -7.3 dBm to full drive. The gates are nonlinear, so the splitter voltage alone does not fix their drive. Not mended: a source with the driver's output impedance has not been tried, and the model's AM-PM and IMD3 carry this error.
+
+Block steps of 24 cycles
+   Read 12 cycles earlier in a 30-cycle step, the block outputs moved by up to 0.36 dB and the currents by 2% near turn-on (ff_cold); read 6 cycles earlier, by 0.04 dB and 0.44%. The block runs keep 30 cycles a step and read the last 10.
+
+Peaking divider one unit off as the model fault
+   Taps of 0.4 and 0.5 of vb_main moved the peaking cell's turn-on splitter voltage only from 0.41 V to 0.35 V and 0.27 V (power stage alone, tt), about 0.7 and 1.7 dB of drive, too little for a window with margin on both sides. The planted slip swaps the divider's two legs instead.
+
+Two-tone run in Icarus
+   Icarus 13 takes neither an array initialiser in a task nor output arguments of a function, and a sine and a cosine per sample at 256 samples a beat made the model bench take 11.7 s. A table of unit phasors and 64 samples a beat brings it to about 2 s.
+
+Clock edge at the Liberty's slew limit
+   The flow's first constraints gave every input 1.5 ns, reading the benches' 2 ns edge as 10 to 90%. The clock root buffer then sat at 1.50 ns against its 1.50 ns limit, one max-slew violation at each corner. The benches' clock is a linear 2 ns ramp, 1.2 ns between 20 and 80%, and the constraint is now 1.2 ns.
+
+Fanout count in the timing session
+   ``sta::max_fanout_violation_count`` crashed OpenROAD (segmentation fault) on the routed search, whose Liberty sets no fanout limit. The timing session counts slew and capacitance violations only.
+
+Reset release at half a period
+   The first constraint put rst_n's latest release 125 ns after the rising edge, but the benches release it 150 ns after. It is now 150 ns.
