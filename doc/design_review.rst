@@ -63,7 +63,7 @@ Findings of the first review
      - severe
      - Bracket check after the search; cal_done stays low and the search restarts where it fails.
      - logic: stuck low, stuck high, alternating, out of range, late reference; late_iref
-     - logic: 0 failures in 121 checks. late_iref: cal_done rises at cycle 72 with the replica at -0.91% (tt), -0.60% (ss_hot), -0.15% (ss_cold), and never before a whole search with iref.
+     - logic: 0 failures in 521 checks, 400 start-ups of the real-number bias loop among them (but see L1). late_iref: cal_done rises at cycle 72 with the replica at -0.91% (tt), -0.60% (ss_hot), -0.15% (ss_cold), and never before a whole search with iref.
 
 Cases of the second reading
 ---------------------------
@@ -280,3 +280,55 @@ Each block's shortest bench was run once at crossings of the specification's ran
      - -1.46% to -0.09% after trim, 36 cycles, final codes 11 to 34 (ff, 2.0 V, -20 C, slow passives: +33.3% before trim)
 
 The power stage was the one block that stopped working at a crossing: the first splitter sized against the drawn gates (D3) gave 1.4% PAE at ss, 1.7 V, 85 C with fast passives, 10.9% at ss, 1.7 V, -20 C and 13.1% at ff, 1.7 V, 85 C, all with fast passives. The splitter now in place is the mend. No locked row can reach a passives corner other than its own, so the case is kept in ``make crossed`` and in this table rather than as a row.
+
+Review of the model, the logic and its flow
+-------------------------------------------
+
+The model, the logic bench and the flow were read against the specification and the plan, with the model bench run once at each corner, the logic and reset benches and the flow run once (``signoff sim``), and each planted fault applied to a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 18 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Now
+   * - M1
+     - A model whose tables are fitted at the levels it is compared at agrees by construction, and says nothing of the levels between.
+     - serious
+     - The parameters come from the driver and the power stage run apart, on grids of their own; the whole IP is swept on a finer grid that shares no level with them except full drive, and back-off is taken from each side's own saturated output.
+     - model: ``pae_backoff_error_pts``
+     - -0.04 to +0.96 points at the four corners.
+   * - M2
+     - The peaking divider's two legs swapped leave the back-off PAE within its limit (25.7% at tt) but turn the peaking cell on about 6 dB early, which no transistor row catches.
+     - serious
+     - The model's turn-on drive has its own row, -10 to -5 dBm, with the swapped divider as its planted fault.
+     - model: ``peak_on_dbm``; tests/faults/swapped_peak_divider.patch
+     - -8.07 to -6.88 dBm; -14.87 dBm at tt with the fault.
+   * - M3
+     - The model leaves out the comparator's supply current.
+     - moderate
+     - None: the model's quiescent current is printed beside the transistors'.
+     - model: ``quiescent_ma``, ``transistor_quiescent_ma``
+     - within 0.013 mA at every corner.
+   * - M4
+     - The power stage run from 50 ohm is off the driven stage by up to 2.1 dB and 26 degrees near -12 dBm of drive at ff_cold, where the main cell leaves class AB, because the splitter voltage alone does not fix the gates' drive.
+     - moderate
+     - None yet (design failures, "Power stage driven from 50 ohm"). From -7.3 dBm to full drive the error is under 0.4 dB and 7 degrees.
+     - model bench at ff_cold
+     - The back-off PAE agrees; the model's AM-PM and IMD3 carry the error.
+   * - L1
+     - With iref missing both sense nodes sit at vdd, the comparator reads its own offset against its noise, and a random answer passes the two-read bracket check about one search in four, so the search can end with cal_done high.
+     - moderate
+     - None yet. Listed in the pending list as a miss of the logic bench.
+     - logic: ``no_reference_done``
+     - 4 of 40 start-ups with 1.5 mV offset sigma and 0.3 mV rms noise, an estimate: transistors are silent in transient, so late_iref cannot show it.
+   * - L2
+     - The search has an asynchronous reset and no synchroniser, so a release of rst_n at any moment of the clock can go metastable.
+     - moderate
+     - None: the flow times the release as synchronous, 150 ns after a rising edge, as every bench drives it, and the constraints say so.
+     - flow: ``setup_slack_ns`` (the recovery check is the worst path)
+     - 98.08 ns at the slow corner.

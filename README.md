@@ -42,6 +42,19 @@ The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figur
 | Largest voltage on a 1.8 V device, kit cells aside, 2.0 V | 1.95 V max (own) | 1.74 V | 1.66 V | 1.74 V | 1.80 V | stress at 2.0 V |
 | Least stability factor mu, 50 MHz to 5 GHz (at 5 GHz) | 1 min | 1.0048 | 1.0039 | 1.0038 | 1.0061 | stability |
 | Least stability factor mu, every block from its schematic | 1 min | 1.0060 | 1.0048 | 1.0046 | 1.0077 | stability_schematic |
+| Model PAE at 6 dB back-off less the transistors' | -3 to +3 points | +0.48 | -0.04 | +0.96 | +0.09 | model |
+| PAE at 6 dB back-off, model | printed | 25.87% | 22.15% | 28.75% | 27.19% | model |
+| AM-PM over the top 6 dB of output, model | 10 deg max (stretch) | 19.3 deg | 16.4 deg | 17.8 deg | 23.0 deg | model |
+| IMD3 at 6 dB back-off, two tones 1 MHz apart, model | printed | -11.3 dBc | -12.8 dBc | -11.6 dBc | -10.6 dBc | model |
+| Drive at which the peaking cell turns on, model | -10 to -5 dBm (own) | -7.31 dBm | -6.97 dBm | -6.88 dBm | -8.07 dBm | model |
+
+| Logic figure | Specification | Value | Bench |
+|---|---|---|---|
+| Failures of the self-checking bench (521 checks, 400 start-ups of a real-number bias loop) | 0 max | 0 | logic |
+| Unknown outputs from the first reset on, Icarus | 0 max | 0 | reset |
+| Worst setup slack, slow and fast Liberty, 5% derate | 0 ns min | 98.08 ns | flow |
+| Worst hold slack, slow and fast Liberty, 5% derate | 0 ns min | 0.124 ns | flow |
+| Routing, antenna, DRC and slew or capacitance violations | 0 max | 0 | flow |
 
 | Drawn block | Width x height | Area | Own row (its configuration) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -52,6 +65,10 @@ The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figur
 The drawn blocks' rows come from `signoff run signoff/CELL.toml`, whose DRC and LVS pass, with the block extracted and its neighbours in the bench from their schematics. The extracted drain wiring is 616 fF on the main cell and 554 fF on the peaking cell (drain_wiring), and each class-E shunt MIM is smaller by it less the schematic's old 120 fF estimate. The drawn core is plotted in doc/core.png (`make plot`).
 
 The code and cal_done buffers are the kit's 1.8 V standard cells on vdd. At a 2.0 V supply their devices see up to 2.04 V (stress at 2.0 V), above the 1.95 V to which the kit characterises them. Every other 1.8 V device is held to 1.95 V.
+
+The model bench takes the real-number model's parameters from two block runs at each corner, the driver into its real load and the power stage driven at the splitter's input, each at the corner's supply and at the far end of 1.7 to 2.0 V and at the code that the IP's own calibration finds there. The model (model/dpa915.sv) composes them through the splitter-input voltage and runs the long drive sweeps at 1.7, 1.8 and 2.0 V and the two-tone IMD3. Its back-off PAE is compared with a whole-IP drive sweep at that corner on a finer grid of its own. The flow takes cal_sar through the kit's stock OpenROAD flow on sky130hd at 4 MHz (flow/), and times the routed search at the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners, the nearest that the kit has to the IP's 1.7 to 2.0 V and -20 to 85 C.
+
+The datasheet (doc/datasheet.rst) gives the ports, operating conditions, results at every corner and in mismatch, the main curves, the calibration sequence, the area of the drawn blocks and the conditions not met or not checked. Its curves are drawn by `make datasheet RUN=build/signoff/dpa915` from the folder that `signoff run signoff/dpa915.toml` leaves.
 
 The rows that are not met yet, and the parts of the specification that are not built yet, stand in the pending list of the sign-off configuration, which `make test` prints. The design review, with the run that covers each finding and the crossed-corner runs, and the design failures met on the way are kept in doc/.
 
@@ -73,10 +90,13 @@ The rows that are not met yet, and the parts of the specification that are not b
     make          # builds the co-simulated logic and the layout, and runs the whole IP from reset at typical
     make layout   # draws driver, main_cell and peak_cell in Magic into build/layout and extracts them
     make plot     # redraws doc/core.png from the layout
+    make model    # the model bench at one corner (CORNER=tt): block runs, the model's sweeps and two-tone run, the whole-IP comparison
+    make flow     # takes cal_sar through the OpenROAD flow into build/flow and prints slack and violations
+    make datasheet  # redraws the datasheet's curves in doc/ from a whole run (RUN=build/signoff/dpa915)
     make test     # unit tests, signoff run on every configuration in signoff/, then the open items
     make crossed  # each block's shortest bench at the crossed corners of corners/crossed.toml, outside CI
 
-`make test` needs `signoff`, the project's sign-off tool, on the path, with ngspice, Verilator, Icarus Verilog, Magic and KLayout and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items of `signoff/pending`, which `make test` prints at the end.
+`make test` needs `signoff`, the project's sign-off tool, on the path, with ngspice, Verilator, Icarus Verilog, Magic, KLayout, OpenROAD with its flow scripts under `FLOW_HOME`, and the SKY130 kit under `PDK_ROOT`. `make datasheet` needs matplotlib. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items of `signoff/pending`, which `make test` prints at the end.
 
 ## Files
 
@@ -84,9 +104,11 @@ The rows that are not met yet, and the parts of the specification that are not b
 |---|---|
 | spice/ | one subcircuit a block, the top level dpa915.sp, and the drawn cells' well junctions |
 | rtl/ | the calibration search cal_sar and its co-simulation wrapper |
+| model/ | the real-number model of AM-AM, AM-PM and PAE against drive and supply, and its sweep and two-tone bench |
 | tb/ | ngspice benches, the logic bench and the reset test |
-| meas/ | post-processing of the benches (Fourier power, back-off, mu, device stress, drain wiring) |
+| meas/ | post-processing of the benches (Fourier power, back-off, mu, device stress, drain wiring), the model bench, the flow's report reader, the datasheet's curve reader |
+| flow/ | the OpenROAD flow's configuration, constraints, script and timing session for cal_sar |
 | layout/ | the Magic script that draws the driver and both class-E cells from the kit's device generators, the finger merge of their extraction, and the plot of the drawn core |
 | signoff/ | the sign-off configurations (the IP, and each drawn block), the specification's limits and the open items |
 | corners/ | the crossed corners, run by `make crossed` |
-| doc/ | design review, design failures and the plot of the drawn core |
+| doc/ | datasheet and its curves (plots.py), design review, design failures and the plot of the drawn core |
