@@ -125,17 +125,11 @@ Each figure names its run and its netlist. "Extracted" means the drawn driver, m
      - Command
      - Source
    * - A
-     - ``signoff run signoff/dpa915.toml``, in CI
-     - commits 910908b and c9a8c93, whose circuits are the same
+     - ``signoff run signoff/dpa915.toml``, in CI (``.ci/run`` on a clean clone)
+     - commit 2a2ae56; SIGNOFF PASS
    * - B
-     - ``signoff run signoff/driver.toml``, ``signoff/main_cell.toml`` and ``signoff/peak_cell.toml``
-     - as run A
-   * - C
-     - ``make logic`` and ``make reset``, the commands of the logic and reset benches
-     - commit 7c42cbd
-   * - D
-     - ``signoff sim signoff/dpa915.toml sweep`` at tt and ss_hot, whose figures equal run A's
-     - commit 7c42cbd
+     - ``signoff run signoff/driver.toml``, ``signoff/main_cell.toml`` and ``signoff/peak_cell.toml``, in the same CI run
+     - commit 2a2ae56; SIGNOFF PASS each
 
 .. list-table::
    :header-rows: 1
@@ -233,10 +227,10 @@ Each figure names its run and its netlist. "Extracted" means the drawn driver, m
      - extracted
    * - Replica current error after calibration, comparator offset included
      - +-5%
-     - -0.84%
-     - -1.37%
-     - -0.53%
-     - -0.24%
+     - -0.86%
+     - -1.38%
+     - -0.52%
+     - -0.25%
      - calibration
      - A
      - extracted
@@ -296,48 +290,48 @@ Each figure names its run and its netlist. "Extracted" means the drawn driver, m
      - schematic
    * - Model PAE at 6 dB back-off less the transistors' PAE
      - +-3 points
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - +0.45 points
+     - -0.04 points
+     - +0.96 points
+     - +0.10 points
      - model
-     -
+     - A
      - model
    * - PAE at 6 dB back-off
      - printed
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - 25.85%
+     - 22.15%
+     - 28.74%
+     - 27.21%
      - model
-     -
+     - A
      - model
    * - AM-PM over the top 6 dB of output
      - 10 deg max (stretch)
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - 19.2 deg
+     - 16.3 deg
+     - 17.9 deg
+     - 22.5 deg
      - model
-     -
+     - A
      - model
-   * - Two-tone IMD3
+   * - IMD3 at 6 dB back-off, two tones 1 MHz apart
      - printed
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - -11.3 dBc
+     - -12.8 dBc
+     - -11.6 dBc
+     - -10.6 dBc
      - model
-     -
+     - A
      - model
    * - Available drive at which the peaking cell turns on
-     - printed
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - -10 to -5 dBm (own)
+     - -7.32 dBm
+     - -6.97 dBm
+     - -6.89 dBm
+     - -8.07 dBm
      - model
-     -
+     - A
      - model
 
 The least stability factor falls at 5 GHz, the top of the range, at every corner. Rows marked own are the project's, not the specification's.
@@ -364,7 +358,7 @@ The least stability factor falls at 5 GHz, the top of the range, at every corner
      - +-5%
      - 40
      - ss_cold and ff_cold, 20 each
-     - -2.02% to +0.68%
+     - -2.02% to +0.67%
      - A
      - calibration, extracted
    * - Replica current error before trim
@@ -400,42 +394,46 @@ The least stability factor falls at 5 GHz, the top of the range, at every corner
      - Netlist
    * - Failures of the self-checking search bench
      - 0 max
-     - 0 in 121 checks
-     - C
+     - 0 in 521 checks, 400 start-ups of a real-number bias loop among them
+     - A
      - SystemVerilog, Icarus
    * - Unknown outputs after reset
      - 0 max
-     - 0 in 105 samples
-     - C
+     - 0 in 357 samples
+     - A
      - SystemVerilog, Icarus
    * - Worst setup slack, slow and fast corners, 5% derate
      - 0 ns min
-     - not yet run
-     -
-     - OpenROAD flow
+     - 98.08 ns (slow), 98.98 ns (fast); the worst path is rst_n's recovery check
+     - A
+     - OpenROAD flow, routed
    * - Worst hold slack, slow and fast corners, 5% derate
      - 0 ns min
-     - not yet run
-     -
-     - OpenROAD flow
-   * - Routing and design-rule violations
+     - 0.124 ns (fast), 0.353 ns (slow)
+     - A
+     - OpenROAD flow, routed
+   * - Routing, antenna, design-rule and slew or capacitance violations
      - 0 max
-     - not yet run
-     -
-     - OpenROAD flow
+     - 0; 173 cells on a 76.3 x 76.3 um die
+     - A
+     - OpenROAD flow, routed
 
 Curves
 ------
 
-Output power and PAE against available drive, from the sweep bench (run D, extracted). The sweep calibrates the bias and then steps the drive from -20 dBm to full drive in 1 dB steps. The plot holds the corners of run D. ``make datasheet`` redraws it at every corner from a whole run.
+The plots are drawn by ``make datasheet RUN=build/signoff/dpa915`` (doc/plots.py) from the folder of run A, and each names it in its footer.
+
+Output power and PAE against available drive at each corner, from the sweep bench (run A, extracted). The sweep calibrates the bias and then steps the drive from -20 dBm to full drive in 1 dB steps.
 
 .. image:: output_power.png
 
-The main cell's load over the Doherty region, as its fundamental drain voltage over its branch current, from the last step below 6 dB back-off to full drive (run D, extracted). The combiner is designed for R_L(1 + j) at back-off and R_L at full drive.
+The main cell's load over the Doherty region, as its fundamental drain voltage over its branch current, from the last step below 6 dB back-off to full drive (run A, extracted). The combiner is designed for R_L(1 + j) at back-off and R_L at full drive.
 
 .. image:: main_load.png
 
-AM-PM and two-tone IMD3 against output power come from the model bench at tt, which has not yet run.
+AM-PM and two-tone IMD3 against output power, from the model bench at tt (run A, model). The model's parameters come from block runs at tt, at 1.8 V and 2.0 V; its 1.7 V curve lies on their straight line. The phase is taken from its value at full drive, and the dots are the whole-IP drive sweep that the model is compared with. Over the top 6 dB the model follows the transistors within about 5 degrees; from 0 to 10 dBm of output it gives up to 12 degrees less, because the power stage runs from a 50 ohm source for its parameters (Design review, M4). IMD3 is one third-order product against the smaller tone, at total two-tone output power. The gain rises by about 19 dB from -20 dBm to -5 dBm of drive as the main cell leaves class AB (sweep, tt), and the cells then saturate, so IMD3 lies between -30 and -8 dBc from -25 dBm of output up. Below about -25 dBm the model runs under its lowest block-run level, where it is a straight line, so its IMD3 falls away; that part is not a figure of the amplifier.
+
+.. image:: linearity.png
 
 The drawn core, left to right driver, main_cell and peak_cell (``make plot``).
 
@@ -527,13 +525,19 @@ Conditions not met or not checked
    * - Comparator offset
      - The budget of 4 mV (3 sigma) is missed, about 4.5 mV from 10 mismatch samples of the comparator bench at ff_cold. The replica rows, which include the offset, hold in every sample.
    * - Thin oxide of the kit's buffers
-     - The code and cal_done buffers are the kit's 1.8 V standard cells on vdd. At a 2.0 V supply their devices see up to 2.04 V (stress at 2.0 V, run A), above the 1.95 V to which the kit characterises them. No limit is held on this figure.
+     - The code and cal_done buffers are the kit's 1.8 V standard cells on vdd. At a 2.0 V supply their devices see up to 2.03 V (stress at 2.0 V, run A), above the 1.95 V to which the kit characterises them. No limit is held on this figure.
    * - Main cell's quiescent current in mismatch
      - The loop trims the replica, so the replica's own mismatch is written onto the main cell. The main cell's current after trim is printed, -3.0% to +8.4% in 80 mismatch samples, and has no limit.
-   * - Real-number model
-     - Not yet run: model agreement, AM-PM, IMD3 and the model's long sweeps.
-   * - Logic flow
-     - Not yet run: setup and hold slack and routing violations.
+   * - AM-PM over the top 6 dB (stretch)
+     - Missed: 16.3 to 22.5 degrees at the four corners against 10 (model, run A). The whole-IP sweep gives 16.4 to 20.2 degrees over the same range. No design attempt was made on it.
+   * - The model below the top 6 dB
+     - The model's power stage is run from 50 ohm for its parameters, and near -12 dBm of drive, where the main cell leaves class AB, it is off the driven stage by up to 2.1 dB and 26 degrees at ff_cold (Design review, M4). Its back-off PAE agrees within 1 point; its AM-PM and IMD3 carry the error. It leaves out the comparator's supply current (M3).
+   * - Start-up with iref missing
+     - With iref missing the comparator reads its own offset against its noise, and 4 of 40 start-ups of the logic bench's bias-loop model end with cal_done high (Design review, L1). The noise figure is an estimate: ngspice's devices are silent in transient.
+   * - Reset release
+     - The search has an asynchronous reset and no synchroniser. The flow times rst_n's release as synchronous, 150 ns after a rising clock edge as the benches drive it; a release at any moment can go metastable (Design review, L2).
+   * - Logic supply corners
+     - The kit's standard-cell Liberty stops at 1.95 V, so the flow times the search at 1.60 V, 100 C (slow) and 1.95 V, -40 C (fast), the nearest to the IP's 1.7 to 2.0 V and -20 to 85 C.
    * - Crossed corners
      - The crossings of process, supply, temperature and passives outside the four corners run each block's shortest bench outside CI (``make crossed``, Design review, Crossed corners). No locked row reaches them.
    * - Noise

@@ -307,7 +307,7 @@ The model, the logic bench and the flow were read against the specification and 
      - serious
      - The model's turn-on drive has its own row, -10 to -5 dBm, with the swapped divider as its planted fault.
      - model: ``peak_on_dbm``; tests/faults/swapped_peak_divider.patch
-     - -8.07 to -6.88 dBm; -14.87 dBm at tt with the fault.
+     - -8.07 to -6.89 dBm; -14.87 dBm at tt with the fault (model bench in a patched copy).
    * - M3
      - The model leaves out the comparator's supply current.
      - moderate

@@ -83,16 +83,18 @@ def linearity(run, path, name):
     for index, vdd in enumerate(curves.supplies(model)):
         pout, shift = curves.am_pm(model, vdd)
         phase.plot(pout, shift, color=SUPPLY_COLOURS[index % len(SUPPLY_COLOURS)], linewidth=1.2, label=f"model, {vdd:.2f} V")
-    shift = transistors["phase_deg"] - transistors["phase_deg"][0]
+    shift = transistors["phase_deg"] - transistors["phase_deg"][-1]
     vdd = curves.CORNERS[TYPICAL][0]
     phase.plot(transistors["pout_dbm"], shift, color="black", marker="o", markersize=3, linestyle="none", label=f"transistors, {vdd:.1f} V")
     for index, vdd in enumerate(curves.supplies(tones)):
         level, ratio = curves.imd3(tones, vdd)
         intermodulation.plot(level, ratio, color=SUPPLY_COLOURS[index % len(SUPPLY_COLOURS)], linewidth=1.2, label=f"{vdd:.2f} V")
     phase.set_xlabel("output power (dBm)")
-    phase.set_ylabel("AM-PM, phase from small signal (deg)")
+    phase.set_ylabel("AM-PM, phase from full drive (deg)")
     intermodulation.set_xlabel("two-tone output power, total (dBm)")
     intermodulation.set_ylabel("IMD3 (dBc)")
+    # under its lowest block-run level the model is a straight line, and its imd3 falls away
+    intermodulation.set_ylim(bottom=-80)
     for axes in (phase, intermodulation):
         axes.grid(True, linewidth=0.4, alpha=0.5)
         axes.legend(fontsize=7)

@@ -125,11 +125,19 @@ def at_supply(table, vdd, order):
 
 
 def am_pm(table, vdd):
-    """Output power and phase against the phase at the lowest drive, at one supply, by rising drive."""
+    """Output power and phase against the phase at full drive, at one supply, by rising drive."""
     part = at_supply(table, vdd, "drive_dbm")
-    return part["pout_dbm"], part["phase_deg"] - part["phase_deg"][0]
+    return part["pout_dbm"], part["phase_deg"] - part["phase_deg"][-1]
+
+
+# below its lowest block-run level the model is a straight line, and its products are rounding
+LINEAR_FLOOR_DBC = -200.0
 
 
 def imd3(table, vdd):
+    """Two-tone levels and IMD3 at one supply, levels where the model is linear left out."""
     part = at_supply(table, vdd, "pout_total_dbm")
-    return part["pout_total_dbm"], part["imd3_dbc"]
+    kept = part["imd3_dbc"] > LINEAR_FLOOR_DBC
+    if not kept.any():
+        raise BadRun(f"IMD3 at {vdd} V is at the linear floor at every level")
+    return part["pout_total_dbm"][kept], part["imd3_dbc"][kept]

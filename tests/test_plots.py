@@ -47,9 +47,9 @@ def test_am_pm_by_rising_drive_at_one_supply():
     assert curves.supplies(model) == [1.8, 2.0]
     pout, shift = curves.am_pm(model, 1.8)
     assert list(pout) == [4.0, 15.0, 16.4]
-    assert list(shift) == pytest.approx([0.0, 4.0, 12.0])
+    assert list(shift) == pytest.approx([-12.0, -8.0, 0.0])
     pout, shift = curves.am_pm(model, 2.0)
-    assert list(shift) == pytest.approx([0.0, 11.0])
+    assert list(shift) == pytest.approx([-11.0, 0.0])
     with pytest.raises(curves.BadRun):
         curves.am_pm(model, 1.7)
 
@@ -58,6 +58,12 @@ def test_imd3_by_rising_level():
     level, ratio = curves.imd3(curves.model_imd3(RUN, "tt"), 1.8)
     assert list(level) == [0, 5, 10]
     assert list(ratio) == [-60, -50, -40]
+
+
+def test_imd3_at_the_linear_floor_fails():
+    table = {"vdd_v": np.array([1.8, 1.8]), "pout_total_dbm": np.array([-30.0, -25.0]), "imd3_dbc": np.array([-290.0, -280.0])}
+    with pytest.raises(curves.BadRun):
+        curves.imd3(table, 1.8)
 
 
 def test_transistor_sweep():

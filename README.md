@@ -19,7 +19,7 @@ The two power cells meet in the compact reactive-compensation LC current combine
 
 ## Results
 
-The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figure below simulates their extracted netlists, with the fingers of each transistor merged, together with the schematics of every other block (splitter, combiner, coils, bias DAC, bias core, replica, comparator). Schematics carry the kit's models and junction areas, and estimated wire loads only on nets that no drawn block owns. The figures come from `signoff run signoff/dpa915.toml`, as `make test` runs it, with the bench named in the last column. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C) and ff_cold (2.0 V, -20 C). signoff prints these rows as met "on the schematic" because the undrawn blocks stay schematics.
+The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figure below simulates their extracted netlists, with the fingers of each transistor merged, together with the schematics of every other block (splitter, combiner, coils, bias DAC, bias core, replica, comparator). Schematics carry the kit's models and junction areas, and estimated wire loads only on nets that no drawn block owns. The figures come from `signoff run signoff/dpa915.toml`, as `make test` runs it in CI (`.ci/run` on a clean clone, commit 2a2ae56, SIGNOFF PASS), with the bench named in the last column. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C) and ff_cold (2.0 V, -20 C). signoff prints these rows as met "on the schematic" because the undrawn blocks stay schematics.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -32,9 +32,9 @@ The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figur
 | Peak Vds of any power device, 2.0 V | 5.0 V max | 2.72 V | 2.53 V | 3.00 V | 2.82 V | sweep at 2.0 V |
 | Largest voltage across any MIM, 2.0 V | 5.0 V max | 3.16 V | 2.97 V | 3.22 V | 3.30 V | sweep at 2.0 V |
 | Drive at which the peaking cell turns on | printed | -7.5 dBm | -7.1 dBm | -7.0 dBm | -8.0 dBm | sweep |
-| Replica error after calibration | +-5% | -0.84% | -1.37% | -0.53% | -0.24% | calibration |
+| Replica error after calibration | +-5% | -0.86% | -1.38% | -0.52% | -0.25% | calibration |
 | Replica error, 40 mismatch samples, 1.7 V, -20 C and 85 C | +-5% | -1.90% to +0.65% | | | | calibration |
-| Replica error, 20 mismatch samples each at ss_cold and ff_cold | +-5% | | | -2.02% to +0.68% | | calibration |
+| Replica error, 20 mismatch samples each at ss_cold and ff_cold | +-5% | | | -2.02% to +0.67% | | calibration |
 | Replica error before trim | printed | +17.7% | +12.3% | -3.0% | +33.5% | calibration |
 | Replica error before trim, 40 mismatch samples | printed | -5.0% to +22.4% | | | | calibration |
 | Final code's distance from the nearer rail | 2 codes min (own) | 19 | 22 | 29 | 11 | calibration |
@@ -42,11 +42,11 @@ The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figur
 | Largest voltage on a 1.8 V device, kit cells aside, 2.0 V | 1.95 V max (own) | 1.74 V | 1.66 V | 1.74 V | 1.80 V | stress at 2.0 V |
 | Least stability factor mu, 50 MHz to 5 GHz (at 5 GHz) | 1 min | 1.0048 | 1.0039 | 1.0038 | 1.0061 | stability |
 | Least stability factor mu, every block from its schematic | 1 min | 1.0060 | 1.0048 | 1.0046 | 1.0077 | stability_schematic |
-| Model PAE at 6 dB back-off less the transistors' | -3 to +3 points | +0.48 | -0.04 | +0.96 | +0.09 | model |
-| PAE at 6 dB back-off, model | printed | 25.87% | 22.15% | 28.75% | 27.19% | model |
-| AM-PM over the top 6 dB of output, model | 10 deg max (stretch) | 19.3 deg | 16.4 deg | 17.8 deg | 23.0 deg | model |
+| Model PAE at 6 dB back-off less the transistors' | -3 to +3 points | +0.45 | -0.04 | +0.96 | +0.10 | model |
+| PAE at 6 dB back-off, model | printed | 25.85% | 22.15% | 28.74% | 27.21% | model |
+| AM-PM over the top 6 dB of output, model | 10 deg max (stretch) | 19.2 deg | 16.3 deg | 17.9 deg | 22.5 deg | model |
 | IMD3 at 6 dB back-off, two tones 1 MHz apart, model | printed | -11.3 dBc | -12.8 dBc | -11.6 dBc | -10.6 dBc | model |
-| Drive at which the peaking cell turns on, model | -10 to -5 dBm (own) | -7.31 dBm | -6.97 dBm | -6.88 dBm | -8.07 dBm | model |
+| Drive at which the peaking cell turns on, model | -10 to -5 dBm (own) | -7.32 dBm | -6.97 dBm | -6.89 dBm | -8.07 dBm | model |
 
 | Logic figure | Specification | Value | Bench |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figur
 
 The drawn blocks' rows come from `signoff run signoff/CELL.toml`, whose DRC and LVS pass, with the block extracted and its neighbours in the bench from their schematics. The extracted drain wiring is 616 fF on the main cell and 554 fF on the peaking cell (drain_wiring), and each class-E shunt MIM is smaller by it less the schematic's old 120 fF estimate. The drawn core is plotted in doc/core.png (`make plot`).
 
-The code and cal_done buffers are the kit's 1.8 V standard cells on vdd. At a 2.0 V supply their devices see up to 2.04 V (stress at 2.0 V), above the 1.95 V to which the kit characterises them. Every other 1.8 V device is held to 1.95 V.
+The code and cal_done buffers are the kit's 1.8 V standard cells on vdd. At a 2.0 V supply their devices see up to 2.03 V (stress at 2.0 V), above the 1.95 V to which the kit characterises them. Every other 1.8 V device is held to 1.95 V.
 
 The model bench takes the real-number model's parameters from two block runs at each corner, the driver into its real load and the power stage driven at the splitter's input, each at the corner's supply and at the far end of 1.7 to 2.0 V and at the code that the IP's own calibration finds there. The model (model/dpa915.sv) composes them through the splitter-input voltage and runs the long drive sweeps at 1.7, 1.8 and 2.0 V and the two-tone IMD3. Its back-off PAE is compared with a whole-IP drive sweep at that corner on a finer grid of its own. The flow takes cal_sar through the kit's stock OpenROAD flow on sky130hd at 4 MHz (flow/), and times the routed search at the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty corners, the nearest that the kit has to the IP's 1.7 to 2.0 V and -20 to 85 C.
 
