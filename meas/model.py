@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import ngspice, rf, stability, wave
+from . import curves, ngspice, rf, stability, wave
 
 CARRIER = 915e6
 LOAD = 50.0
@@ -37,13 +37,7 @@ WHOLE = """* model bench, whole ip: start-up calibration, then a drive staircase
 {top}
 .param vdd={vdd}
 
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.2
-iref 0 iref 10u
-vclock clock_source 0 pulse(0 {vdd} 100n 2n 2n 123n 250n)
-rclock clock_source clk 50
-vreset reset_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
-rreset reset_source rst_n 50
+{sources}
 
 * drive staircase, each step a whole number of cycles, 10 ns ramp at the start
 vamplitude amplitude 0 pwl({staircase})
@@ -167,7 +161,8 @@ def shared_text():
 def whole_deck(top, cells, vdd):
     points, t_end = staircase([emf(level) for level in TRANSISTOR_DBM], T_RF, STEP_CYCLES / CARRIER)
     return WHOLE.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                        top=top + "\n" + cells, vdd=vdd, staircase=points, carrier=CARRIER,
+                        top=top + "\n" + cells, vdd=vdd, sources=ngspice.whole_ip_sources(vdd),
+                        staircase=points, carrier=CARRIER,
                         t_rf=f"{T_RF:.6e}", t_end=f"{t_end:.6e}")
 
 
@@ -226,7 +221,7 @@ def whole_rows(columns, cycles=8):
     return rows
 
 
-def block_steps(columns, count, cycles=10):
+def block_steps(columns, count):
     """(end, level) of the zero-drive settling step and each driven step, in order."""
     found = wave.steps(columns["time"], columns["v(amplitude)"], 10 / CARRIER)
     if len(found) != count + 1 or found[0][2] != 0:
@@ -319,42 +314,6 @@ def run_model(folder, root):
     return log
 
 
-def read_csv(path, names):
-    """Columns of a csv file with a header line; every named column must be there and every value a number."""
-    try:
-        text = open(path).read().split("\n")
-    except OSError as error:
-        raise ModelFailed(f"{path}: {error.strerror}")
-    header = text[0].strip().split(",")
-    if missing := [name for name in names if name not in header]:
-        raise ModelFailed(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(text[1:], 2):
-        if not line.strip():
-            continue
-        words = line.strip().split(",")
-        if len(words) != len(header):
-            raise ModelFailed(f"{path}:{number}: {len(words)} values, header has {len(header)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise ModelFailed(f"{path}:{number}: not a number")
-    if not rows:
-        raise ModelFailed(f"{path}: no rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ModelFailed(f"{path}: a value is not finite")
-    return {name: data[:, header.index(name)] for name in header}
-
-
-def at_supply(columns, supply):
-    """Rows of a csv at one supply, in drive order."""
-    chosen = np.abs(columns["vdd_v"] - supply) < 1e-6
-    if not np.any(chosen):
-        raise ModelFailed(f"no model rows at {supply} V")
-    return {name: values[chosen] for name, values in columns.items()}
-
-
 def am_pm_spread(pout_dbm, phase_deg, top_db=6.0):
     """Spread of the output-to-input phase over the drive steps within top_db of the full-drive output."""
     pout = np.asarray(pout_dbm, dtype=float)
@@ -377,7 +336,7 @@ def imd3_at(pout_total_dbm, imd3_dbc, target_dbm):
 
 def model_figures(sweep, imd3, vdd):
     """The model's own figures at a supply: saturated output, back-off PAE, AM-PM, peaking turn-on, IMD3 at back-off."""
-    rows = at_supply(sweep, vdd)
+    rows = curves.at_supply(sweep, vdd, "drive_dbm")
     pout = list(rows["pout_dbm"])
     found = {
         "psat_dbm": pout[-1],
@@ -385,7 +344,7 @@ def model_figures(sweep, imd3, vdd):
         "am_pm_deg": am_pm_spread(pout, rows["phase_deg"]),
         "peak_on_dbm": rf.turn_on(list(rows["drive_dbm"]), list(rows["peak_idc_ma"]), list(rows["main_idc_ma"])),
     }
-    tones = at_supply(imd3, vdd)
+    tones = curves.at_supply(imd3, vdd, "pout_total_dbm")
     found["imd3_dbc"] = imd3_at(tones["pout_total_dbm"], tones["imd3_dbc"], pout[-1] - 6.0)
     return found
 
@@ -439,8 +398,8 @@ def main():
     write(os.path.join(folder, "model_params.txt"), parameter_lines(corner, code, tables))
 
     print(run_model(folder, root).strip())
-    model = model_figures(read_csv(os.path.join(folder, "model_sweep.csv"), SWEEP_COLUMNS),
-                          read_csv(os.path.join(folder, "model_imd3.csv"), IMD3_COLUMNS), vdd)
+    model = model_figures(curves.read_table(os.path.join(folder, "model_sweep.csv"), SWEEP_COLUMNS),
+                          curves.read_table(os.path.join(folder, "model_imd3.csv"), IMD3_COLUMNS), vdd)
 
     pout = [row["pout_dbm"] for row in transistors]
     transistor_backoff = rf.at_backoff(pout, [row["pae_pct"] for row in transistors])

@@ -7,6 +7,20 @@ class SimulationFailed(Exception):
     pass
 
 
+# supply through 0.2 ohm, reference, clock and reset, as every whole-ip bench drives them
+WHOLE_IP_SOURCES = """vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+iref 0 iref 10u
+vclock clock_source 0 pulse(0 {vdd} 100n 2n 2n 123n 250n)
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
+rreset reset_source rst_n 50"""
+
+
+def whole_ip_sources(vdd):
+    return WHOLE_IP_SOURCES.format(vdd=vdd)
+
+
 def project_file(path, root):
     """A project netlist with $ROOT made absolute, as signoff does for decks."""
     return re.sub(r"\$ROOT\b|\$\{ROOT\}", root, open(os.path.join(root, path)).read())

@@ -17,13 +17,7 @@ DECK = """* stress bench, start-up calibration then full drive
 .include {netlist}
 {top}
 .param vdd={vdd}
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.2
-iref 0 iref 10u
-vclock clock_source 0 pulse(0 {vdd} 100n 2n 2n 123n 250n)
-rclock clock_source clk 50
-vreset reset_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
-rreset reset_source rst_n 50
+{sources}
 vamplitude amplitude 0 pwl(0 0 10.6u 0 10.61u 0.632456)
 brf rf_source 0 v = v(amplitude) * sin(2 * 3.14159265359 * 915e6 * (time - 10.6u))
 rsource rf_source rf_in 50
@@ -161,7 +155,7 @@ def main():
     nodes = nodes_of(found)
     columns = " ".join(f"v({node})" for node in nodes)
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd,
-                       top=top + "\n" + cells, saves=columns, columns=columns)
+                       sources=ngspice.whole_ip_sources(vdd), top=top + "\n" + cells, saves=columns, columns=columns)
     log = ngspice.run(deck, folder, "stress")
     if ngspice.value(log, "cal_done_v") < float(vdd) / 2:
         raise ngspice.SimulationFailed("calibration did not finish, so the run never reached full drive")

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from meas import model, rf
+from meas import curves, model, rf
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FULL = model.FULL_DRIVE
@@ -17,8 +17,8 @@ def linear_driver(gain, idd=5e-3, phase=0.0):
 def run(folder, tables):
     model.write(os.path.join(folder, "model_params.txt"), model.parameter_lines("test", 32, tables))
     model.run_model(str(folder), ROOT)
-    return (model.read_csv(os.path.join(folder, "model_sweep.csv"), model.SWEEP_COLUMNS),
-            model.read_csv(os.path.join(folder, "model_imd3.csv"), model.IMD3_COLUMNS))
+    return (curves.read_table(os.path.join(folder, "model_sweep.csv"), model.SWEEP_COLUMNS),
+            curves.read_table(os.path.join(folder, "model_imd3.csv"), model.IMD3_COLUMNS))
 
 
 def test_cubic_gives_textbook_two_tone_products(tmp_path):
@@ -27,7 +27,7 @@ def test_cubic_gives_textbook_two_tone_products(tmp_path):
     split = np.linspace(0, 0.5, 61)
     stage = [(s, s - 0.75 * a * s ** 3, 0.0, 20e-3, 10e-3, 0.0) for s in split]
     _, imd3 = run(tmp_path, {1.8: (1e-3, linear_driver(1.0), stage)})
-    rows = model.at_supply(imd3, 1.8)
+    rows = curves.at_supply(imd3, 1.8, "pout_total_dbm")
     tone = model.emf(np.arange(-30, -2.9, 0.5)) / 2
     assert len(rows["imd3_dbc"]) == len(tone)
     expected_total = 10 * np.log10(2 * (tone - 2.25 * a * tone ** 3) ** 2 / 100 / 1e-3)
@@ -42,7 +42,7 @@ def test_composition_gives_known_pae_and_supply_line(tmp_path):
     tables = {1.8: (0.5e-3, linear_driver(2.0), [(0.0, 0.0, 0.0, 20e-3, 20e-3, 0.0), (2.0, 2.0, 0.0, 20e-3, 20e-3, 0.0)]),
               2.0: (0.5e-3, linear_driver(2.0), [(0.0, 0.0, 0.0, 30e-3, 20e-3, 0.0), (2.0, 2.0, 0.0, 30e-3, 20e-3, 0.0)])}
     sweep, _ = run(tmp_path, tables)
-    full = {vdd: {name: values[-1] for name, values in model.at_supply(sweep, vdd).items()} for vdd in (1.7, 1.8, 2.0)}
+    full = {vdd: {name: values[-1] for name, values in curves.at_supply(sweep, vdd, "drive_dbm").items()} for vdd in (1.7, 1.8, 2.0)}
     pout = (2 * FULL) ** 2 / 100
     assert full[1.8]["pout_dbm"] == pytest.approx(10 * math.log10(pout / 1e-3), abs=1e-3)
     assert full[1.8]["gain_db"] == pytest.approx(10 * math.log10(pout / 1e-3), abs=1e-3)
@@ -59,7 +59,7 @@ def test_known_phase_law_gives_am_pm(tmp_path):
     for slope in (40.0, -40.0):
         stage = [(0.0, 0.0, 0.0, 20e-3, 20e-3, 0.0), (2.0, 2.0, 2 * slope, 20e-3, 20e-3, 0.0)]
         sweep, _ = run(tmp_path, {1.8: (1e-3, linear_driver(2.0), stage)})
-        rows = model.at_supply(sweep, 1.8)
+        rows = curves.at_supply(sweep, 1.8, "drive_dbm")
         assert rows["phase_deg"][-1] == pytest.approx(slope * 2 * FULL, abs=0.01)
         spread = model.am_pm_spread(rows["pout_dbm"], rows["phase_deg"])
         assert spread == pytest.approx(40 * 2 * FULL * (1 - 10 ** (-6 / 20)), abs=0.3)
@@ -109,22 +109,6 @@ def test_garbled_parameters_fail(tmp_path, text):
 def test_missing_parameters_fail(tmp_path):
     with pytest.raises(model.ModelFailed):
         model.run_model(str(tmp_path), ROOT)
-
-
-def test_csv_missing_or_garbled_fails(tmp_path):
-    path = os.path.join(tmp_path, "sweep.csv")
-    with pytest.raises(model.ModelFailed):
-        model.read_csv(path, ["drive_dbm"])
-    model.write(path, ["drive_dbm,pout_dbm", "-1.0,10.0", "0.0,11.0"])
-    assert list(model.read_csv(path, ["drive_dbm"])["pout_dbm"]) == [10.0, 11.0]
-    with pytest.raises(model.ModelFailed):
-        model.read_csv(path, ["gain_db"])
-    model.write(path, ["drive_dbm,pout_dbm", "-1.0,10.0", "0.0,nan"])
-    with pytest.raises(model.ModelFailed):
-        model.read_csv(path, ["drive_dbm"])
-    model.write(path, ["drive_dbm,pout_dbm", "-1.0,10.0", "0.0"])
-    with pytest.raises(model.ModelFailed):
-        model.read_csv(path, ["drive_dbm"])
 
 
 def test_block_instances_take_the_top_level_on_their_own_supply():
