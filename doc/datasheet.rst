@@ -431,7 +431,7 @@ The main cell's load over the Doherty region, as its fundamental drain voltage o
 
 .. image:: main_load.png
 
-AM-PM and two-tone IMD3 against output power, from the model bench at tt (run A, model). The model's parameters come from block runs at tt, at 1.8 V and 2.0 V; its 1.7 V curve lies on their straight line. The phase is taken from its value at full drive, and the dots are the whole-IP drive sweep that the model is compared with. Over the top 6 dB the model follows the transistors within about 5 degrees; from 0 to 10 dBm of output it gives up to 12 degrees less, because the power stage runs from a 50 ohm source for its parameters (Design review, M4). IMD3 is one third-order product against the smaller tone, at total two-tone output power. The gain rises by about 19 dB from -20 dBm to -5 dBm of drive as the main cell leaves class AB (sweep, tt), and the cells then saturate, so IMD3 lies between -30 and -8 dBc from -25 dBm of output up. Below about -25 dBm the model runs under its lowest block-run level, where it is a straight line, so its IMD3 falls away; that part is not a figure of the amplifier.
+AM-PM and two-tone IMD3 against output power, from the model bench at tt (run A, model). The model's parameters come from block runs at tt, at 1.8 V and 2.0 V; its 1.7 V curve lies on their straight line. The phase is taken from its value at full drive, and the dots are the whole-IP drive sweep that the model is compared with. Over the top 6 dB the model follows the transistors within about 5 degrees; from 0 to 10 dBm of output it gives up to 12 degrees less, because the power stage runs from a 50 ohm source for its parameters (Design review, M4). IMD3 is the larger of the two third-order products against the smaller tone, at total two-tone output power. The gain rises by about 19 dB from -20 dBm to -5 dBm of drive as the main cell leaves class AB (sweep, tt), and the cells then saturate, so IMD3 lies between -30 and -8 dBc from -25 dBm of output up. Below about -25 dBm the model runs under its lowest block-run level, where it is a straight line, so its IMD3 falls away; that part is not a figure of the amplifier.
 
 .. image:: linearity.png
 
