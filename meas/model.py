@@ -27,7 +27,7 @@ SETTLE = 100e-9
 
 # instances of the top level that each block run takes, by name
 DRIVER = ("xdriver", "xdriverinput", "xdriverfeed")
-STAGE = ("xsplitter", "xmain", "xpeak", "xmainwells", "xpeakwells", "xcombiner", "cw_out")
+STAGE = ("xsplitter", "xmain", "xpeak", "xmainwells", "xpeakwells", "xmaintank", "xpeaktank", "xcombiner", "cw_out")
 BIAS = ("xdac", "xcore", "xreplica", "xbuf5", "xbuf4", "xbuf3", "xbuf2", "xbuf1", "xbuf0", "xbufdone",
         "cw_vbm", "cw_sense", "cw_target")
 

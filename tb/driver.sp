@@ -32,10 +32,15 @@ xinputcoil gate bias coil l=22.5n
 xfeedcoil vdd drain coil l=13.4n
 
 xsplitter out g_main g_peak gb_main 0 splitter
-xmain g_main gb_main vb_main d_main main_middle main_deep vdd 0 main_cell
-xpeak g_peak vb_peak d_peak peak_middle peak_deep vdd 0 peak_cell
+xmain g_main gb_main vb_main d_main main_middle main_tank main_deep vdd 0 main_cell
+xpeak g_peak vb_peak d_peak peak_middle peak_tank peak_deep vdd 0 peak_cell
 xmainwells main_middle main_deep 0 cell_wells
 xpeakwells peak_middle peak_deep 0 cell_wells
+
+* middle-node resonator coils, as in the top level
+xmaintank main_tank 0 coil l=8n
+xpeaktank peak_tank 0 coil l=11n
+
 xcombiner d_main d_peak rf_out vdd 0 combiner
 rload rf_out 0 50
 

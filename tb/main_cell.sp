@@ -3,7 +3,7 @@ main cell alone: design load at peak, gate from 50 ohm through the splitter's hi
 .include $ROOT/spice/main_cell.sp
 .include $ROOT/spice/bias_core.sp
 
-.param f0=915e6 drive_dbm=6.5 bias_current=160u
+.param f0=915e6 drive_dbm=9 bias_current=160u
 
 * supply through 0.2 ohm
 vsupply supply 0 {vdd}
@@ -14,24 +14,27 @@ ibias vdd vb_main {bias_current}
 xcore vb_main vb_peak 0 bias_core
 
 * rf from 50 ohm, 10 ns ramp, through the splitter's high-pass branch
-* 6.5 dbm puts the 1.0 v on the gate that the main cell gets at full drive in the power stage
+* 9 dbm puts 1.55 v of fundamental on the drawn gate (1.67 v on the schematic), the swing the main cell needs at full drive
 brf rf_source 0 v = 0.632456*pow(10, drive_dbm/20)*min(time/10n, 1)*sin(2*pi*f0*time)
 rsource rf_source rf_in 50
 xgatecap rf_in g sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
 xgatecoil g gb coil l=5.78n
-xmain g gb vb_main d middle deep_well vdd 0 main_cell
+xmain g gb vb_main d middle tank deep_well vdd 0 main_cell
 xwells middle deep_well 0 cell_wells
+
+* middle-node resonator coil, as in the top level
+xtank tank 0 coil l=8n
 
 * feed and design load
 * the combiner's main branch, then r_l less j r_l, as the combiner presents it at peak
-xfeed vdd d coil l=8n
-xbranch d branch coil l=10n
+xfeed vdd d coil l=9n
+xbranch d branch coil l=11n
 xblock branch load sky130_fd_pr__cap_mim_m3_1 w=43.4 l=43.4
 rload load 0 40
 
 .control
 set num_threads=1
-save i(vsupply) v(supply) v(d) v(load) v(g) v(middle) v(xmain.upper_gate)
+save i(vsupply) v(supply) v(d) v(load) v(g) v(middle) v(xmain.upper_gate) v(tank) v(vdd)
 tran 5p 40n 0 10p
 
 * last ten cycles, phasors with a cosine reference
@@ -43,6 +46,10 @@ meas tran dc_int integ d_cos from=29.071n to=40n
 meas tran ds_int integ d_sin from=29.071n to=40n
 meas tran ic_int integ i_cos from=29.071n to=40n
 meas tran is_int integ i_sin from=29.071n to=40n
+let g_cos = v(g)*cos(2*pi*915e6*time)
+let g_sin = v(g)*sin(2*pi*915e6*time)
+meas tran gc_int integ g_cos from=29.071n to=40n
+meas tran gs_int integ g_sin from=29.071n to=40n
 meas tran supply_a avg i(vsupply) from=29.071n to=40n
 meas tran supply_v avg v(supply) from=29.071n to=40n
 let drain = (dc_int - j(1)*ds_int)*2/10.929n
@@ -53,6 +60,7 @@ let de_pct = 100*pout_w/(-supply_a*supply_v)
 let load_re_ohm = real(drain/branch)
 let load_im_ohm = imag(drain/branch)
 let idd_ma = -supply_a*1e3
+let gate_v = mag(gc_int - j(1)*gs_int)*2/10.929n
 
 * device stress
 let upper_vds = v(d) - v(middle)
@@ -64,10 +72,21 @@ meas tran upper_vds_v max upper_vds from=29.071n to=40n
 meas tran upper_vgs_on_v min upper_vgs from=29.071n to=40n
 meas tran gate_peak_v max v(g) from=29.071n to=40n
 
+* the cell's mims, largest magnitude
+let mim_coupling = abs(v(d) - v(xmain.upper_gate))
+let mim_upper_gate = abs(v(xmain.upper_gate))
+let mim_shunt = abs(v(d) - v(vdd))
+let mim_block = abs(v(middle) - v(tank))
+meas tran mim_coupling_v max mim_coupling from=29.071n to=40n
+meas tran mim_upper_gate_v max mim_upper_gate from=29.071n to=40n
+meas tran mim_shunt_v max mim_shunt from=29.071n to=40n
+meas tran mim_block_v max mim_block from=29.071n to=40n
+
 echo "pout_dbm = $&pout_dbm"
 echo "de_pct = $&de_pct"
 echo "idd_ma = $&idd_ma"
 echo "load_re_ohm = $&load_re_ohm"
 echo "load_im_ohm = $&load_im_ohm"
+echo "gate_v = $&gate_v"
 .endc
 .end

@@ -20,10 +20,14 @@ xcore vb_main vb_peak 0 bias_core
 rsource rf_in 0 50
 
 xsplitter rf_in g_main g_peak gb_main 0 splitter
-xmain g_main gb_main vb_main d_main main_middle main_deep vdd 0 main_cell
-xpeak g_peak vb_peak d_peak peak_middle peak_deep vdd 0 peak_cell
+xmain g_main gb_main vb_main d_main main_middle main_tank main_deep vdd 0 main_cell
+xpeak g_peak vb_peak d_peak peak_middle peak_tank peak_deep vdd 0 peak_cell
 xmainwells main_middle main_deep 0 cell_wells
 xpeakwells peak_middle peak_deep 0 cell_wells
+
+* middle-node resonator coils, as in the top level
+xmaintank main_tank 0 coil l=8n
+xpeaktank peak_tank 0 coil l=11n
 xcombiner d_main d_peak rf_out vdd 0 combiner
 
 * the 50 ohm load carries the test signal
@@ -33,8 +37,8 @@ rload test rf_out 50
 * estimated wire loads
 cw_out rf_out 0 80f
 
-* the combiner's 50.3 um peaking branch mim as the kit sizes it at this corner
-.csparam branch_cap={sw_cap_mim_ca*(50.3 + sw_cap_mim_dw*1e6)*(50.3 + sw_cap_mim_dw*1e6)}
+* the combiner's 65 um peaking branch mim as the kit sizes it at this corner
+.csparam branch_cap={sw_cap_mim_ca*(65 + sw_cap_mim_dw*1e6)*(65 + sw_cap_mim_dw*1e6)}
 
 .control
 set num_threads=1

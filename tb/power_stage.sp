@@ -21,10 +21,14 @@ brf rf_source 0 v = 0.632456*pow(10, drive_dbm/20)*min(time/10n, 1)*sin(2*pi*f0*
 rsource rf_source rf_in 50
 
 xsplitter rf_in g_main g_peak gb_main 0 splitter
-xmain g_main gb_main vb_main d_main main_middle main_deep vdd 0 main_cell
-xpeak g_peak vb_peak d_peak peak_middle peak_deep vdd 0 peak_cell
+xmain g_main gb_main vb_main d_main main_middle main_tank main_deep vdd 0 main_cell
+xpeak g_peak vb_peak d_peak peak_middle peak_tank peak_deep vdd 0 peak_cell
 xmainwells main_middle main_deep 0 cell_wells
 xpeakwells peak_middle peak_deep 0 cell_wells
+
+* middle-node resonator coils, as in the top level
+xmaintank main_tank 0 coil l=8n
+xpeaktank peak_tank 0 coil l=11n
 xcombiner d_main d_peak rf_out vdd 0 combiner
 rload rf_out 0 50
 
@@ -47,7 +51,7 @@ alterparam drive_dbm = $drive
 reset
 * a reset clears the device currents from the save list, so it is given again on each pass
 save i(vsupply) v(supply) v(rf_in) v(rf_out) v(g_main) v(g_peak) v(gb_main) v(vdd) v(d_main) v(d_peak)
-+ v(main_middle) v(xmain.upper_gate) v(main_deep) v(peak_middle) v(xpeak.upper_gate) v(peak_deep)
++ v(main_middle) v(xmain.upper_gate) v(main_deep) v(peak_middle) v(xpeak.upper_gate) v(peak_deep) v(main_tank) v(peak_tank)
 + v(xsplitter.split) v(xcombiner.main_branch) v(xcombiner.common) v(vb_main) v(vb_peak)
 + v(gmain_cos) v(gmain_sin) v(gpeak_cos) v(gpeak_sin) v(out_cos) v(out_sin) v(in_power)
 save @r.xcombiner.xmainfeed.r1[i] @r.xcombiner.xpeakfeed.r1[i] @r.xcombiner.xmainbranch.r1[i] @c.xcombiner.xpeakbranch.c1[i]
@@ -144,18 +148,20 @@ let mim_main_coupling = abs(v(d_main) - v(xmain.upper_gate))
 let mim_main_upper_gate = abs(v(xmain.upper_gate))
 let mim_main_shunt = abs(v(d_main) - v(vdd))
 let mim_main_bias = abs(v(gb_main))
+let mim_main_tank = abs(v(main_middle) - v(main_tank))
 let mim_peak_coupling = abs(v(d_peak) - v(xpeak.upper_gate))
 let mim_peak_upper_gate = abs(v(xpeak.upper_gate))
 let mim_peak_shunt = abs(v(d_peak) - v(vdd))
+let mim_peak_tank = abs(v(peak_middle) - v(peak_tank))
 let mim_main_branch = abs(v(xcombiner.main_branch) - v(xcombiner.common))
 let mim_peak_branch = abs(v(d_peak) - v(xcombiner.common))
 let mim_output = abs(v(rf_out))
 let mim_supply = abs(v(vdd))
-foreach mim mim_block mim_main_gate mim_peak_gate mim_main_coupling mim_main_upper_gate mim_main_shunt mim_main_bias mim_peak_coupling mim_peak_upper_gate mim_peak_shunt mim_main_branch mim_peak_branch mim_output mim_supply
+foreach mim mim_block mim_main_gate mim_peak_gate mim_main_coupling mim_main_upper_gate mim_main_shunt mim_main_bias mim_main_tank mim_peak_coupling mim_peak_upper_gate mim_peak_shunt mim_peak_tank mim_main_branch mim_peak_branch mim_output mim_supply
 meas tran {$mim}_peak max $mim from=59.071n to=70n
 end
 let mim_peak_v = max(mim_block_peak, mim_main_gate_peak)
-foreach mim mim_peak_gate mim_main_coupling mim_main_upper_gate mim_main_shunt mim_main_bias mim_peak_coupling mim_peak_upper_gate mim_peak_shunt mim_main_branch mim_peak_branch mim_output mim_supply
+foreach mim mim_peak_gate mim_main_coupling mim_main_upper_gate mim_main_shunt mim_main_bias mim_main_tank mim_peak_coupling mim_peak_upper_gate mim_peak_shunt mim_peak_tank mim_main_branch mim_peak_branch mim_output mim_supply
 let mim_peak_v = max(mim_peak_v, {$mim}_peak)
 end
 let vds_peak_v = max(max(main_lower_vds_peak, main_upper_vds_peak), max(peak_lower_vds_peak, peak_upper_vds_peak))
@@ -176,7 +182,7 @@ echo "stress $drive: main lower $&main_lower_vds_peak upper $&main_upper_vds_pea
 echo "upper vgs on $drive: main $&main_upper_vgs_on peak $&peak_upper_vgs_on forward main $&main_forward_v peak $&peak_forward_v"
 echo "gates $drive: main $&gate_main_v peak $&gate_peak_v phase $&gate_phase_deg"
 echo "drain dc $drive: main $&main_drain_dc peak $&peak_drain_dc"
-echo "mim $drive: block $&mim_block_peak maingate $&mim_main_gate_peak peakgate $&mim_peak_gate_peak maincoup $&mim_main_coupling_peak mainug $&mim_main_upper_gate_peak mainshunt $&mim_main_shunt_peak mainbias $&mim_main_bias_peak peakcoup $&mim_peak_coupling_peak peakug $&mim_peak_upper_gate_peak peakshunt $&mim_peak_shunt_peak mainbranch $&mim_main_branch_peak peakbranch $&mim_peak_branch_peak output $&mim_output_peak supply $&mim_supply_peak"
+echo "mim $drive: block $&mim_block_peak maingate $&mim_main_gate_peak peakgate $&mim_peak_gate_peak maincoup $&mim_main_coupling_peak mainug $&mim_main_upper_gate_peak mainshunt $&mim_main_shunt_peak mainbias $&mim_main_bias_peak maintank $&mim_main_tank_peak peakcoup $&mim_peak_coupling_peak peakug $&mim_peak_upper_gate_peak peakshunt $&mim_peak_shunt_peak peaktank $&mim_peak_tank_peak mainbranch $&mim_main_branch_peak peakbranch $&mim_peak_branch_peak output $&mim_output_peak supply $&mim_supply_peak"
 if $drive = 11
 echo "pout_dbm = $&pout_dbm"
 echo "de_pct = $&de_pct"

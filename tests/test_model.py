@@ -116,7 +116,7 @@ def test_block_instances_take_the_top_level_on_their_own_supply():
     found = model.core_instances(top)
     line = model.renamed(found["xdriverfeed"], {"vdd": "vdd_driver", "vss": "0"})
     assert line.split()[:3] == ["xdriverfeed", "vdd_driver", "drv_drain"]
-    assert model.renamed("xmain g_main gb_main vb_main d_main main_middle main_deep vdd vss main_cell",
+    assert model.renamed("xmain g_main gb_main vb_main d_main main_middle main_tank main_deep vdd vss main_cell",
                          {"vdd": "vdd_stage", "vss": "0"}).split()[-3:] == ["vdd_stage", "0", "main_cell"]
     with pytest.raises(model.ModelFailed):
         model.core_instances("* no core\n")
