@@ -174,3 +174,18 @@ Fanout count in the timing session
 
 Reset release at half a period
    The first constraint put rst_n's latest release 125 ns after the rising edge, but the benches release it 150 ns after. It is now 150 ns.
+
+Peaking cell with the main cell's tank coil
+   With the main cell's 8 nH tank coil, a 1.25 pF shunt and the 10.2 nH feed, the peaking cell gave 62.8% drain efficiency alone (peak_cell_stage, tt, extracted), but its off branch fell to 6.0 R_L from the common node (peak_off, tt). With the cell off, a 6 to 8 nH tank coil resonates the middle node near the carrier, and the middle node then loads the drain through the upper device. A 4 nH coil, or one of 11 nH and more, leaves the off branch near 11 to 14 R_L. The peaking cell's tank coil is 11 nH.
+
+Peaking cell's shunt against its off branch
+   With the 11 nH tank coil, 27 sets of coupling (0.5 to 1.2 pF), shunt (0.3 to 0.66 pF) and feed (9.3 to 10.2 nH) gave 53.9 to 61.4% alone (tt, extracted). Every set above 60% left the off branch below 10 R_L at ss_hot (down to 4.9 R_L), because the added drain capacitance moves the off cell's drain resonance below the carrier. The cell keeps the 10.2 nH feed and 0.5 pF coupling with a 0.59 pF shunt: 58.8% alone and 11.3 R_L at worst.
+
+Main cell's coupling left at 0.5 pF
+   With the 60 pF upper-gate bypass, the 0.5 pF coupling MIM (0.71 pF with the drawn wiring) gave 61.9% alone (extracted, tt), against 62.6% at 0.3 pF and 63.2% at 0.05 pF, while the upper device's peak rose only from 2.4 V to 2.7 V. The coupling path is charged and dumped every cycle. The MIM is 0.3 pF, 0.5 pF with the drawn wiring, so that the drain still couples to the upper gate as the specification has it.
+
+Main cell on a more inductive load
+   A 13 nH main branch coil in place of 11 nH (about 45 + j29 ohm at the drain) gave 64.9% alone on the schematic at tt with a 10 nH feed, but 15.6 dBm against 16.4 dBm. That 0.8 dB would leave little of the saturated output's margin at ss_hot (14.97 dBm against 14 dBm), so the branch coil is 11 nH.
+
+Peaking shunt before the redraw
+   The redrawn peaking cell carries 586 fF of drain wiring against 554 fF before. With the 0.66 pF shunt chosen on the earlier extraction, the off branch fell to 10.2 R_L at ss_hot (peak_off). The shunt is 0.59 pF, which brings it to 11.3 R_L for 0.5 points of the cell's efficiency.

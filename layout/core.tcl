@@ -4,18 +4,20 @@ set power(switch_l) 0.5
 set power(switch_fingers) 640
 set power(switch_rows) 8
 
-set main(shunt) {30.6 30.6 1}
-set main(coupling) {15.8 15.8 1}
-set main(gate_cap) {122.5 122.5 1}
+set main(shunt) {24 24 1}
+set main(coupling) {12 12 1}
+set main(gate_cap) {122.5 122.5 2}
+set main(block) {86.6 86.6 1}
 set main(bias_cap) {58 58 4}
 set main(supply_cap) {50 50 2}
 set main(upper_res) {0.69 42}
 set main(bias_res) {2 12.3}
 set main(deep_res) {0.69 420}
 
-set peak(shunt) {16.5 16.5 1}
+set peak(shunt) {17 17 1}
 set peak(coupling) {15.8 15.8 1}
-set peak(gate_cap) {122.5 122.5 1}
+set peak(gate_cap) {122.5 122.5 2}
+set peak(block) {86.6 86.6 1}
 set peak(bias_cap) {50 50 2}
 set peak(supply_cap) {50 50 2}
 set peak(upper_res) {0.69 42}
@@ -381,6 +383,7 @@ proc power_cell {cell sizes bias_a bias_b bias_top} {
 
     set nets [list vss g $bias_a d upper_gate deep_well vdd]
     if {$bias_b ni $nets} {lappend nets $bias_b}
+    lappend nets tank middle
     set base [expr {[lindex $well 3] + 4}]
     set top [channel $nets $base]
 
@@ -389,6 +392,7 @@ proc power_cell {cell sizes bias_a bias_b bias_top} {
     drop m1 [expr {$x_upper - 0.75}] [expr {$x_upper + 0.75}] $ring deep_well
     drop m1 {*}$gate_l $high g
     drop m3 {*}$source_l $high vss
+    drop m3 {*}$drain_l $high middle
 
     lassign $size(bias_cap) w l
     set x [expr {[lindex $source_l 1] + 6 + $w/2.0 + 0.93}]
@@ -396,7 +400,7 @@ proc power_cell {cell sizes bias_a bias_b bias_top} {
     set right [lindex [capacitors ${cell}_bias_cap $size(bias_cap) $x $y n $bias_top vss] 2]
 
     set cursor 4
-    foreach {name top_net bottom_net} {gate_cap upper_gate vss supply_cap vdd vss shunt d vdd coupling d upper_gate} {
+    foreach {name top_net bottom_net} {gate_cap upper_gate vss supply_cap vdd vss shunt d vdd coupling d upper_gate block middle tank} {
         lassign $size($name) w l
         set x [expr {$cursor + $w/2.0 + 0.93}]
         set y [expr {$top + 4 + $l/2.0 + 2.5}]

@@ -20,17 +20,17 @@ xdeepres vdd deep_well vss sky130_fd_pr__res_high_po w=0.69 l=420
 * upper gate at vdd through 20 kohm, coupled to the drain
 * 0.5 pf, with the drawn wiring's 0.2 pf from drain to upper gate, against 60 pf. Unlike the main
 * cell, the class-c cell is more efficient with the stronger coupling, but more of it lowers the
-* off cell's drain resonance and the off branch with it. At 2.0 v the upper device takes under 3.6 v.
+* off cell's drain resonance and the off branch with it. At 2.0 v the upper device takes under 3.7 v.
 xupperres vdd upper_gate vss sky130_fd_pr__res_high_po w=0.69 l=42
 xcoupling d upper_gate sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * 60 pf holds the upper gate still while the middle node rings
 xgatecap upper_gate vss sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5 m=2
 
-* class-e shunt to vdd, 0.66 pf of the 3.1 pf c1
+* class-e shunt to vdd, 0.59 pf of the 3.1 pf c1
 * referenced to vdd so that it sees the drain swing less the supply
-* The rest is the stack (1.4 pf), the coupling path (0.5 pf) and the drawn drain wiring (0.55 pf, drain_wiring).
+* The rest is the stack (1.4 pf), the coupling path (0.5 pf) and the drawn drain wiring (0.59 pf, drain_wiring).
 * A larger shunt lowers the off cell's drain resonance below the carrier, and the off branch with it.
-xshunt d vdd sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xshunt d vdd sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * gate bias, 20 kohm from vb_peak bypassed by 10 pf
 * vb_peak comes from an 84 kohm divider tap, which the gate's rf would otherwise swing by 0.8 v
