@@ -59,10 +59,10 @@ The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figur
 | Drawn block | Width x height | Area | Own row (its configuration) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | driver | 342.7 x 231.2 um | 79239 um2 | output into the splitter, 9 dBm min | 10.44 dBm | 9.54 dBm | 11.31 dBm |
-| main_cell | 346.2 x 284.8 um | 98595 um2 | drain efficiency alone, 45% min | 54.7% | 50.8% | 56.9% |
-| peak_cell | 330.8 x 235.3 um | 77842 um2 | drain efficiency alone, 38% min | 49.2% | 46.4% | 51.1% |
+| main_cell | 555.6 x 292.8 um | 162683 um2 | drain efficiency alone, 57% min | 63.6% | 60.4% | 65.3% |
+| peak_cell | 551.1 x 243.3 um | 134099 um2 | drain efficiency alone, 53% min | 58.7% | 56.1% | 60.4% |
 
-The drawn blocks' rows come from `signoff run signoff/CELL.toml`, whose DRC and LVS pass, with the block extracted and its neighbours in the bench from their schematics. The extracted drain wiring is 616 fF on the main cell and 554 fF on the peaking cell (drain_wiring), and each class-E shunt MIM is smaller by it less the schematic's old 120 fF estimate. The drawn core is plotted in doc/core.png (`make plot`).
+The drawn blocks' rows come from `signoff run signoff/CELL.toml`, whose DRC and LVS pass, with the block extracted and its neighbours in the bench from their schematics. The extracted drain wiring is 604 fF on the main cell and 586 fF on the peaking cell (drain_wiring), and each class-E shunt MIM is sized with it on the extracted cell. Each cell's middle node is resonated by a DC-blocking 15 pF MIM inside the cell and a coil outside the drawn core (8 nH for the main cell, 11 nH for the peaking cell), and the cell benches drive the gates with 1.55 V and 1.87 V of fundamental, the swings the cells need at full drive. The drawn core is plotted in doc/core.png (`make plot`).
 
 The code and cal_done buffers are the kit's 1.8 V standard cells on vdd. At a 2.0 V supply their devices see up to 2.03 V (stress at 2.0 V), above the 1.95 V to which the kit characterises them. Every other 1.8 V device is held to 1.95 V.
 
