@@ -1,5 +1,5 @@
 * bias dac
-.subckt bias_dac iref c5 c4 c3 c2 c1 c0 idac idrv vbn vdd vss
+.subckt bias_dac iref c5 c4 c3 c2 c1 c0 idac idrv vbn missing vdd vss
 
 * input mirror, thick oxide on purpose: its 1.45 V diode drop sits near the
 * target node's vds, so the replica's 4 x copy holds 0.15% over the corners.
@@ -57,6 +57,14 @@ xip1 n1 c1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 p
 xin1 n1 c1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xip0 n0 c0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin0 n0 c0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference-present detector, a copy of iref against a fixed pull-up
+* missing sits at vdd while iref is under the pull-up's 0.8 to 2.4 ua, and under
+* 75 mv with iref at 10 ua, which keeps the force device in the replica off.
+* same as xin, sinks up to 10 ua
+xpresent missing iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gate on vss, 1.3 ua at tt, a tenth of the copy
+xpullup missing vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gate line to the target mirror, carries no dc current
 xvbn iref vbn vss sky130_fd_pr__res_high_po w=0.69 l=20 m=1

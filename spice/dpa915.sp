@@ -17,9 +17,9 @@ xpeakwells peak_middle peak_deep vss cell_wells
 xcombiner d_main d_peak rf_out vdd vss combiner
 
 * bias loop
-xdac iref c5 c4 c3 c2 c1 c0 vb_main idrv vbn vdd vss bias_dac
+xdac iref c5 c4 c3 c2 c1 c0 vb_main idrv vbn missing vdd vss bias_dac
 xcore vb_main vb_peak vss bias_core
-xreplica vb_main vbn sense target vdd vss replica
+xreplica vb_main vbn missing sense target vdd vss replica
 xcomparator clk target sense cmp vdd vss comparator
 
 * code buffers

@@ -27,6 +27,12 @@ module cal_sar_tb;
   localparam real SENSE_SIGMA = 0.001;
   localparam real OFFSET_SIGMA_MV = 1.5;
   localparam real SETTLING_NS = 107.0;
+  localparam real REFERENCE_CURRENT = 10.0;
+
+  // reference-present detector at its weakest corner: the largest pull-up that the
+  // copy of iref must beat (ff_cold) and the smallest pull of target under sense (ss_hot)
+  localparam real PULLUP_CURRENT = 2.4;
+  localparam real FORCED_MV = 600.0;
   localparam real PI = 3.14159265358979;
 
   // model start-ups
@@ -107,6 +113,15 @@ module cal_sar_tb;
     return (kind == NO_REFERENCE) ? 0.0 : TARGET_CURRENT * (1.0 + target_error);
   endfunction
 
+  function automatic real reference();
+    return (kind == NO_REFERENCE) ? 0.0 : REFERENCE_CURRENT;
+  endfunction
+
+  // the detector's force device pulls target down while its copy of iref loses to the pull-up
+  function automatic real forced_mv();
+    return (reference() < PULLUP_CURRENT) ? FORCED_MV : 0.0;
+  endfunction
+
   // code where the replica meets the target, offset included
   function automatic real crossing(input real offset);
     return ((target() * SENSE_KOHM - offset) / (SENSE_KOHM * (1.0 + sense_error) * gain / REPLICA_RATIO)
@@ -121,7 +136,8 @@ module cal_sar_tb;
   // before, and its sr latch answers a few ns later, after the search has sampled
   always @(posedge clk) begin
     if (behaviour == MODEL) begin
-      decision_mv = SENSE_KOHM * ((1.0 + sense_error) * replica - target()) + offset_mv + noise_mv * normal();
+      decision_mv = SENSE_KOHM * ((1.0 + sense_error) * replica - target()) - forced_mv() + offset_mv
+                    + noise_mv * normal();
 
       // error of each decision that the search reads at the next edge (cycles 7 to 35 of 36)
       if (rst_n && !cal_done && cycles % 4 == 2 && cycles % 36 >= 6 && kind != NO_REFERENCE) begin
@@ -224,7 +240,10 @@ module cal_sar_tb;
         if ($abs(static_replica(code) / target() - 1.0) > worst_replica_error)
           worst_replica_error = $abs(static_replica(code) / target() - 1.0);
       end
-      NO_REFERENCE: if (cal_done) no_reference_done++;
+      NO_REFERENCE: if (cal_done) begin
+        no_reference_done++;
+        fail("model: cal_done rose with iref missing");
+      end
       default: if (cal_done) fail("model: cal_done rose");
     endcase
 
@@ -295,8 +314,8 @@ module cal_sar_tb;
     repeat (10) model_startup(MODEL_STUCK_LOW);
     repeat (10) model_startup(MODEL_STUCK_HIGH);
 
-    // With iref missing both sense nodes sit at vdd and each decision is the offset
-    // plus noise. Where noise rivals the offset, the bracket can pass by chance.
+    // With iref missing the detector holds target far under sense, so every decision
+    // reads below, the bracket check fails and the search restarts.
     repeat (40) model_startup(NO_REFERENCE);
 
     $display("startups = %0d", startups);
