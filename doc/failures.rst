@@ -174,3 +174,10 @@ Fanout count in the timing session
 
 Reset release at half a period
    The first constraint put rst_n's latest release 125 ns after the rising edge, but the benches release it 150 ns after. It is now 150 ns.
+
+Larger time step for the calibration bench
+   With RF off, raising the calibration bench's largest step from 10 ns to 50 ns, 200 ns, 250 ns or 1 us cut its timepoints at tt only from 13230 to 13038, and its CPU time by about 1 s of 37, within the spread between repeated runs on this machine (at ss_cold and ff_cold the 50 ns runs took longer). The step is set by the clock edges and the comparator's decisions, not by the ceiling. The bench keeps 10 ns and runs at reltol 2e-3, which takes 37 s to 29 s at tt with the replica error within 0.03 points and the same code at tt, ss_cold and ff_cold.
+
+Missing-reference bench at the loop's tolerance
+   The first missing-reference bench ran at the loop's reltol of 1e-3 and took 57 s of CPU at tt, 65 s and 63 s with 50 ns and 200 ns steps. Its decisions are all 0.6 V or more, so it runs at 1e-2, 20 to 24 s a corner, with the same figures.
+

@@ -32,8 +32,9 @@ set num_threads=1
 save v(clk) v(rst_n) v(cal_done) v(xdut.cmp) v(xdut.xcore.c5) v(xdut.xcore.c4) v(xdut.xcore.c3) v(xdut.xcore.c2) v(xdut.xcore.c1) v(xdut.xcore.c0)
 save @r.xdut.xcore.xreplica.xsense.rbody[i] @r.xdut.xcore.xcombiner.xmainfeed.r1[i]
 
-* one tolerance for every deck that runs the loop, checked on sub-millivolt decisions in the comparator bench
-option reltol=1e-3
+* 2e-3, looser than the loop's other decks but inside the 3e-3 up to which the comparator
+* bench's sub-millivolt decisions agree with 1e-6; it takes a quarter off each of the many runs
+option reltol=2e-3
 tran 1n $&t_end 0 10n
 let half = supply_volts/2
 

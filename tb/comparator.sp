@@ -75,8 +75,8 @@ bkickd kickd 0 v = (v(inp) - v(inn)) - (v(sourcep) - v(sourcen))
 set num_threads=1
 save vdd clk out inp inn sourcep sourcen kickp kickd vsupply#branch
 
-* every deck that runs the loop uses this tolerance; up to 3e-3 the decisions and the trip
-* point agree with reltol=1e-6 at all four corners
+* the decks that run the loop use this tolerance or, for the calibration bench, 2e-3; up to
+* 3e-3 the decisions and the trip point agree with reltol=1e-6 at all four corners
 option reltol=1e-3
 tran 0.1n 17650n 0 0.5n
 
