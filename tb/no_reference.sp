@@ -1,7 +1,7 @@
 dpa915 missing reference bench: iref absent for the whole run, rf off
 .include $ROOT/spice/dpa915.sp
 
-* two whole searches with their bracket checks end 18.35 us after the first clock edge
+* the second search's bracket check decides at 18.35 us
 .param t_reset=0.5u t_end=18.75u
 
 * supply through 0.2 ohm
@@ -21,7 +21,6 @@ xdut rf_in rf_out vdd 0 iref clk rst_n cal_done dpa915
 rload rf_out 0 50
 
 .csparam supply_volts={vdd}
-.csparam t_reset={t_reset}
 .csparam t_end={t_end}
 
 .control
