@@ -25,10 +25,11 @@ xt2 target vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 nf=1 ad=2.32 as=2.3
 xt3 target vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt4 target vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* target pulled 0.6 V or more under sense while iref is missing, so that every
-* decision reads the replica below target and the bracket check fails
+* sense pulled 0.6 V or more under target while iref is missing, so every decision
+* reads the replica above target: the search ends at code 0, where no late release
+* of the force can complete the bracket check at a wrong code
 * minimum device, 60 to 140 ua with its gate at vdd
-xforce target missing vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* off twin on sense, same load and leakage
-xforcedummy sense vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xforce sense missing vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* off twin on target, same load and leakage
+xforcedummy target vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends replica

@@ -38,7 +38,7 @@ meas tran done_end find v(cal_done) at=$&t_end
 meas tran cal_done_peak_v max v(cal_done) from=0 to=$&t_end
 let no_reference_done = done_end gt half
 
-* searches started: bit 4 rises once a search, when the forced decision keeps the msb
+* searches started: bit 4 rises once a search, when its trial is set after the msb
 let bit4 = v(xdut.xcore.c4) gt half
 let points = length(bit4)
 let rises = bit4[1,points-1] - bit4[0,points-2]
