@@ -30,7 +30,7 @@ module cal_sar_tb;
   localparam real REFERENCE_CURRENT = 10.0;
 
   // reference-present detector at its weakest corner: the largest pull-up that the
-  // copy of iref must beat (ff_cold) and the smallest pull of target under sense (ss_hot)
+  // copy of iref must beat (ff_cold) and the smallest pull of sense under target (ss_hot)
   localparam real PULLUP_CURRENT = 2.4;
   localparam real FORCED_MV = 600.0;
   localparam real PI = 3.14159265358979;
@@ -41,6 +41,7 @@ module cal_sar_tb;
   localparam int MODEL_STUCK_LOW = 2;
   localparam int MODEL_STUCK_HIGH = 3;
   localparam int NO_REFERENCE = 4;
+  localparam int LATE_RELEASE = 5;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -62,6 +63,12 @@ module cal_sar_tb;
   int model_seed = 2915;
   int startups = 0;
   int no_reference_done = 0;
+  int release_cycle = 0;
+  int forced_search = -1;
+  int late_trims[12] = '{2, 3, 9, 17, 24, 31, 32, 40, 47, 55, 60, 61};
+  int late_release_startups = 0;
+  int late_release_wrong_done = 0;
+  int late_release_early_done = 0;
   int kind = IN_RANGE;
   real gain = 1.0;
   real target_error = 0.0;
@@ -87,7 +94,7 @@ module cal_sar_tb;
       STUCK_HIGH:     cmp <= 1'b1;
       ALTERNATE:      cmp <= toggle;
       EDGE_NOISE:     cmp <= (code == threshold) ? ($random(seed) & 1) : (code > threshold);
-      LATE_REFERENCE: cmp <= (cycles < late_cycles) ? 1'b0 : (code >= threshold);
+      LATE_REFERENCE: cmp <= (cycles < late_cycles) ? 1'b1 : (code >= threshold);
       MODEL:          ;
       default:        cmp <= (code >= threshold);
     endcase
@@ -105,19 +112,20 @@ module cal_sar_tb;
     return radius * $cos(2.0 * PI * uniform());
   endfunction
 
+  function automatic real reference();
+    if (kind == NO_REFERENCE || (kind == LATE_RELEASE && cycles < release_cycle)) return 0.0;
+    return REFERENCE_CURRENT;
+  endfunction
+
   function automatic real static_replica(input int level);
-    return (kind == NO_REFERENCE) ? 0.0 : gain * (BASE_CURRENT + STEP_CURRENT * level) / REPLICA_RATIO;
+    return (reference() == 0.0) ? 0.0 : gain * (BASE_CURRENT + STEP_CURRENT * level) / REPLICA_RATIO;
   endfunction
 
   function automatic real target();
-    return (kind == NO_REFERENCE) ? 0.0 : TARGET_CURRENT * (1.0 + target_error);
+    return (reference() == 0.0) ? 0.0 : TARGET_CURRENT * (1.0 + target_error);
   endfunction
 
-  function automatic real reference();
-    return (kind == NO_REFERENCE) ? 0.0 : REFERENCE_CURRENT;
-  endfunction
-
-  // the detector's force device pulls target down while its copy of iref loses to the pull-up
+  // the detector's force device pulls sense down while its copy of iref loses to the pull-up
   function automatic real forced_mv();
     return (reference() < PULLUP_CURRENT) ? FORCED_MV : 0.0;
   endfunction
@@ -136,15 +144,21 @@ module cal_sar_tb;
   // before, and its sr latch answers a few ns later, after the search has sampled
   always @(posedge clk) begin
     if (behaviour == MODEL) begin
-      decision_mv = SENSE_KOHM * ((1.0 + sense_error) * replica - target()) - forced_mv() + offset_mv
+      decision_mv = SENSE_KOHM * ((1.0 + sense_error) * replica - target()) + forced_mv() + offset_mv
                     + noise_mv * normal();
 
       // error of each decision that the search reads at the next edge (cycles 7 to 35 of 36)
-      if (rst_n && !cal_done && cycles % 4 == 2 && cycles % 36 >= 6 && kind != NO_REFERENCE) begin
+      if (rst_n && !cal_done && cycles % 4 == 2 && cycles % 36 >= 6 && kind != NO_REFERENCE
+          && kind != LATE_RELEASE) begin
         error_codes = $abs(decision_mv - offset_mv
                            - SENSE_KOHM * ((1.0 + sense_error) * static_replica(code) - target())) / code_volts();
         if (error_codes > worst_decision) worst_decision = error_codes;
       end
+
+      // last search that read a forced decision
+      if (rst_n && !cal_done && cycles % 4 == 2 && cycles % 36 >= 6 && kind == LATE_RELEASE
+          && forced_mv() > 0.0)
+        forced_search = cycles / 36;
 
       case (kind)
         MODEL_STUCK_LOW:  cmp <= #5 1'b0;
@@ -256,6 +270,45 @@ module cal_sar_tb;
     end
   endtask
 
+  // The detector forces every decision until release_cycle, then the loop answers.
+  // The replica meets target half a code above the trim point, so a done must end
+  // within one code of it, as the bracket's two real decisions allow.
+  task automatic late_release_startup(input int trim, input int release_at);
+    logic [5:0] final_code;
+
+    kind = LATE_RELEASE;
+    release_cycle = release_at;
+    late_release_startups++;
+    target_error = TARGET_SIGMA * normal();
+    sense_error = SENSE_SIGMA * normal();
+    offset_mv = OFFSET_SIGMA_MV * normal();
+    gain = (TARGET_CURRENT * (1.0 + target_error) * SENSE_KOHM - offset_mv) * REPLICA_RATIO
+           / (SENSE_KOHM * (1.0 + sense_error) * (BASE_CURRENT + STEP_CURRENT * (trim + 0.5)));
+    replica = 0.0;
+    forced_search = -1;
+    start(MODEL, 0);
+
+    checks++;
+    while (!cal_done && cycles < WAIT) @(posedge clk);
+    #1;
+    if (!cal_done) fail("late release: cal_done never rose");
+    else begin
+      if (code < trim - 1 || code > trim + 1) begin
+        late_release_wrong_done++;
+        fail("late release: final code outside the bracket of the trim point");
+        $display("  trim %0d, release at cycle %0d", trim, release_at);
+      end
+
+      // done by a search that read a forced decision
+      if (forced_search == (cycles - 1) / 36 - 1) late_release_early_done++;
+
+      final_code = code;
+      repeat (8) @(posedge clk);
+      #1;
+      if (code !== final_code || cal_done !== 1'b1) fail("late release: code moved after done");
+    end
+  endtask
+
   initial begin
     cmp = 1'b0;
 
@@ -314,15 +367,23 @@ module cal_sar_tb;
     repeat (10) model_startup(MODEL_STUCK_LOW);
     repeat (10) model_startup(MODEL_STUCK_HIGH);
 
-    // With iref missing the detector holds target far under sense, so every decision
-    // reads below, the bracket check fails and the search restarts.
+    // With iref missing the detector holds sense far under target, so every decision
+    // reads above, the search ends at code 0, the bracket check fails and the search restarts.
     repeat (40) model_startup(NO_REFERENCE);
+
+    // reference arriving at every cycle of the first two searches and a little beyond
+    foreach (late_trims[index])
+      for (int release_at = 0; release_at <= 79; release_at++)
+        late_release_startup(late_trims[index], release_at);
 
     $display("startups = %0d", startups);
     $display("largest_decision_error_codes = %0.3f", largest_decision_error);
     $display("largest_code_error = %0.0f", worst_code_error);
     $display("largest_replica_error_pct = %0.2f", 100.0 * worst_replica_error);
     $display("no_reference_done = %0d", no_reference_done);
+    $display("late_release_startups = %0d", late_release_startups);
+    $display("late_release_wrong_done = %0d", late_release_wrong_done);
+    $display("late_release_early_done = %0d", late_release_early_done);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
