@@ -181,3 +181,5 @@ Larger time step for the calibration bench
 Missing-reference bench at the loop's tolerance
    The first missing-reference bench ran at the loop's reltol of 1e-3 and took 57 s of CPU at tt, 65 s and 63 s with 50 ns and 200 ns steps. Its decisions are all 0.6 V or more, so it runs at 1e-2, 20 to 24 s a corner, with the same figures.
 
+Reference detector forcing the replica below target
+   The first reference-present detector pulled target low while iref was missing, so every decision read the replica below target and the search ended at code 63. When iref arrived between the bracket's two compares, the code-62 compare was still forced below while the code-63 compare was real and read above, and cal_done rose at code 63, about 1.56 times the nominal DAC current. The logic bench's late-release case, with the force released at every cycle from 0 to 79 at twelve trim points, gave 98 such start-ups of 960. The force device now pulls sense low, the search ends at code 0 and the compare below the result is forced above, so the bracket fails. The same case gives none.
