@@ -50,7 +50,7 @@ rclock clk 0 50
 rreset vdd rst_n 50
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
-xdut rf_in rf_out vdd 0 iref clk vdd cal_done cmp {bits} vdd dpa915_core
+xdut rf_in rf_out vdd 0 iref clk vdd cal_done cmp ref_ok {bits} vdd dpa915_core
 .control
 set num_threads=1
 sp dec 200 50meg 5g

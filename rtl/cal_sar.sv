@@ -3,6 +3,7 @@ module cal_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic       ref_ok,
     output logic [5:0] code,
     output logic       cal_done
 );
@@ -15,6 +16,14 @@ module cal_sar (
   logic [5:0] result;
   logic       below_ok;
 
+  // ref_ok comes from the analog detector with no relation to clk. Its first
+  // sample taken after reset reaches the search at the edge that ends cycle 2;
+  // cycles 0 and 1 before it only settle at mid-scale, so the hold starts there.
+  logic [1:0] ref_sync;
+  logic       ref_present;
+  logic       sync_filled;
+  logic       hold;
+
   logic [5:0] bit_mask;
   logic [5:0] decided;
   logic [5:0] code_down;
@@ -25,6 +34,20 @@ module cal_sar (
   assign code_down = (decided == 6'd0) ? 6'd0 : decided - 6'd1;
   assign code_up   = (result >= 6'd62) ? 6'd63 : result + 6'd2;
 
+  assign ref_present = ref_sync[1];
+  assign hold        = sync_filled && !ref_present;
+
+  // two flip-flops against metastability
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_sync    <= 2'b00;
+      sync_filled <= 1'b0;
+    end else begin
+      ref_sync <= {ref_sync[0], ref_ok};
+      if (cycle == 6'd1) sync_filled <= 1'b1;
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cycle    <= 6'd0;
@@ -32,6 +55,12 @@ module cal_sar (
       result   <= 6'd0;
       below_ok <= 1'b0;
       cal_done <= 1'b0;
+    end else if (!cal_done && hold) begin
+      // reference missing: search held at its start
+      cycle    <= 6'd0;
+      code     <= MIDSCALE;
+      result   <= 6'd0;
+      below_ok <= 1'b0;
     end else if (!cal_done) begin
       cycle <= cycle + 6'd1;
 

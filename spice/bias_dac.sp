@@ -1,5 +1,5 @@
 * bias dac
-.subckt bias_dac iref c5 c4 c3 c2 c1 c0 idac idrv vbn missing vdd vss
+.subckt bias_dac iref c5 c4 c3 c2 c1 c0 idac idrv vbn ref_ok vdd vss
 
 * input mirror, thick oxide on purpose: its 1.45 V diode drop sits near the
 * target node's vds, so the replica's 4 x copy holds 0.15% over the corners.
@@ -60,11 +60,17 @@ xin0 n0 c0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 p
 
 * reference-present detector, a copy of iref against a fixed pull-up
 * missing sits at vdd while iref is under the pull-up's 0.8 to 2.4 ua, and under
-* 75 mv with iref at 10 ua, which keeps the force device in the replica off.
+* 75 mv with iref at 10 ua, so the inverter after it draws no static current.
 * same as xin, sinks up to 10 ua
 xpresent missing iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gate on vss, 1.3 ua at tt, a tenth of the copy
 xpullup missing vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ref_ok to the search logic, high while iref is present, thick oxide on the full supply
+* twice the nfet's width for a threshold near mid-supply
+xrefokp ref_ok missing vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* smallest device: the pair puts about 2 ff of gate on the 1.3 ua node
+xrefokn ref_ok missing vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gate line to the target mirror, carries no dc current
 xvbn iref vbn vss sky130_fd_pr__res_high_po w=0.69 l=20 m=1

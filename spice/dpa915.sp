@@ -1,6 +1,6 @@
 * dpa915 top level
 
-.subckt dpa915_core rf_in rf_out vdd vss iref clk rst_n cal_done cmp d5 d4 d3 d2 d1 d0 ddone
+.subckt dpa915_core rf_in rf_out vdd vss iref clk rst_n cal_done cmp ref_ok d5 d4 d3 d2 d1 d0 ddone
 
 * rf chain
 xdriver rf_in drv_gate drv_bias drv_drain drv_out cal_done idrv vdd vss driver
@@ -17,9 +17,9 @@ xpeakwells peak_middle peak_deep vss cell_wells
 xcombiner d_main d_peak rf_out vdd vss combiner
 
 * bias loop
-xdac iref c5 c4 c3 c2 c1 c0 vb_main idrv vbn missing vdd vss bias_dac
+xdac iref c5 c4 c3 c2 c1 c0 vb_main idrv vbn ref_ok vdd vss bias_dac
 xcore vb_main vb_peak vss bias_core
-xreplica vb_main vbn missing sense target vdd vss replica
+xreplica vb_main vbn sense target vdd vss replica
 xcomparator clk target sense cmp vdd vss comparator
 
 * code buffers
@@ -39,11 +39,11 @@ cw_target target vss 10f
 .ends dpa915_core
 
 .subckt dpa915 rf_in rf_out vdd vss iref clk rst_n cal_done
-xcore rf_in rf_out vdd vss iref clk rst_n cal_done cmp d5 d4 d3 d2 d1 d0 ddone dpa915_core
+xcore rf_in rf_out vdd vss iref clk rst_n cal_done cmp ref_ok d5 d4 d3 d2 d1 d0 ddone dpa915_core
 
 * calibration logic
-ain [rst_n clk cmp] [rst_n_d clk_d cmp_d] logic_in
-acal [rst_n_d clk_d cmp_d] [d5_d d4_d d3_d d2_d d1_d d0_d done_d] cal_sar
+ain [ref_ok rst_n clk cmp] [ref_ok_d rst_n_d clk_d cmp_d] logic_in
+acal [ref_ok_d rst_n_d clk_d cmp_d] [d5_d d4_d d3_d d2_d d1_d d0_d done_d] cal_sar
 aout [d5_d d4_d d3_d d2_d d1_d d0_d done_d] [d5 d4 d3 d2 d1 d0 ddone] logic_out
 .model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n

@@ -1,5 +1,5 @@
 * replica
-.subckt replica vb_main vbn missing sense target vdd vss
+.subckt replica vb_main vbn sense target vdd vss
 
 * 1:64 copy of the main stack, ten of its 640 fingers of 5 um
 xlower middle vb_main vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
@@ -24,12 +24,4 @@ xt1 target vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 nf=1 ad=2.32 as=2.3
 xt2 target vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt3 target vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt4 target vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* sense pulled 0.6 V or more under target while iref is missing, so every decision
-* reads the replica above target: the search ends at code 0, where no late release
-* of the force can complete the bracket check at a wrong code
-* minimum device, 60 to 140 ua with its gate at vdd
-xforce sense missing vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* off twin on target, same load and leakage
-xforcedummy target vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends replica
