@@ -10,13 +10,14 @@ module cal_sar_reset_tb;
   logic       clk;
   logic       rst_n;
   logic       cmp;
+  logic       ref_ok;
   logic [5:0] code;
   logic       cal_done;
   int unknown_outputs = 0;
   int samples = 0;
   int comparator = UNKNOWN;
 
-  cal_sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .cal_done(cal_done));
+  cal_sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .ref_ok(ref_ok), .code(code), .cal_done(cal_done));
 
   task automatic sample;
     samples++;
@@ -52,6 +53,7 @@ module cal_sar_reset_tb;
 
   task automatic release_reset(input int mode);
     comparator = mode;
+    ref_ok = 1'b1;
     cmp = (mode == TOGGLE) ? 1'b0 : (code >= 6'd20);
     rst_n = 1'b1;
     #1 sample();
@@ -60,6 +62,7 @@ module cal_sar_reset_tb;
   initial begin
     clk = 1'bx;
     cmp = 1'bx;
+    ref_ok = 1'bx;
     rst_n = 1'bx;
     #10 rst_n = 1'b0;
     #1 sample();
@@ -72,6 +75,15 @@ module cal_sar_reset_tb;
     // reset again in the middle of a search
     release_reset(IDEAL);
     run(15);
+    reset(3);
+
+    // reference lost in the middle of a search, back after ten cycles
+    release_reset(IDEAL);
+    run(12);
+    ref_ok = 1'b0;
+    run(10);
+    ref_ok = 1'b1;
+    run(50);
     reset(3);
 
     // a whole search to cal_done, then reset again after done

@@ -30,9 +30,8 @@ module cal_sar_tb;
   localparam real REFERENCE_CURRENT = 10.0;
 
   // reference-present detector at its weakest corner: the largest pull-up that the
-  // copy of iref must beat (ff_cold) and the smallest pull of sense under target (ss_hot)
+  // copy of iref must beat (ff_cold)
   localparam real PULLUP_CURRENT = 2.4;
-  localparam real FORCED_MV = 600.0;
   localparam real PI = 3.14159265358979;
 
   // model start-ups
@@ -46,6 +45,8 @@ module cal_sar_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cmp;
+  logic       ref_ok = 1'b1;
+  logic       reference_on = 1'b1;
   logic [5:0] code;
   logic       cal_done;
 
@@ -64,7 +65,6 @@ module cal_sar_tb;
   int startups = 0;
   int no_reference_done = 0;
   int release_cycle = 0;
-  int forced_search = -1;
   int late_trims[12] = '{2, 3, 9, 17, 24, 31, 32, 40, 47, 55, 60, 61};
   int late_release_startups = 0;
   int late_release_wrong_done = 0;
@@ -82,7 +82,7 @@ module cal_sar_tb;
   real worst_replica_error = 0.0;
   real largest_decision_error = 0.0;
 
-  cal_sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .cal_done(cal_done));
+  cal_sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .ref_ok(ref_ok), .code(code), .cal_done(cal_done));
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -125,10 +125,8 @@ module cal_sar_tb;
     return (reference() == 0.0) ? 0.0 : TARGET_CURRENT * (1.0 + target_error);
   endfunction
 
-  // the detector's force device pulls sense down while its copy of iref loses to the pull-up
-  function automatic real forced_mv();
-    return (reference() < PULLUP_CURRENT) ? FORCED_MV : 0.0;
-  endfunction
+  // ref_ok from the reference-present detector, whose copy of iref must beat the pull-up
+  always @(negedge clk) ref_ok <= (behaviour == MODEL) ? (reference() > PULLUP_CURRENT) : reference_on;
 
   // code where the replica meets the target, offset included
   function automatic real crossing(input real offset);
@@ -144,8 +142,7 @@ module cal_sar_tb;
   // before, and its sr latch answers a few ns later, after the search has sampled
   always @(posedge clk) begin
     if (behaviour == MODEL) begin
-      decision_mv = SENSE_KOHM * ((1.0 + sense_error) * replica - target()) + forced_mv() + offset_mv
-                    + noise_mv * normal();
+      decision_mv = SENSE_KOHM * ((1.0 + sense_error) * replica - target()) + offset_mv + noise_mv * normal();
 
       // error of each decision that the search reads at the next edge (cycles 7 to 35 of 36)
       if (rst_n && !cal_done && cycles % 4 == 2 && cycles % 36 >= 6 && kind != NO_REFERENCE
@@ -154,11 +151,6 @@ module cal_sar_tb;
                            - SENSE_KOHM * ((1.0 + sense_error) * static_replica(code) - target())) / code_volts();
         if (error_codes > worst_decision) worst_decision = error_codes;
       end
-
-      // last search that read a forced decision
-      if (rst_n && !cal_done && cycles % 4 == 2 && cycles % 36 >= 6 && kind == LATE_RELEASE
-          && forced_mv() > 0.0)
-        forced_search = cycles / 36;
 
       case (kind)
         MODEL_STUCK_LOW:  cmp <= #5 1'b0;
@@ -270,11 +262,12 @@ module cal_sar_tb;
     end
   endtask
 
-  // The detector forces every decision until release_cycle, then the loop answers.
-  // The replica meets target half a code above the trim point, so a done must end
-  // within one code of it, as the bracket's two real decisions allow.
+  // iref and the detector's ref_ok arrive at release_cycle. The replica meets target
+  // half a code above the trim point, so a done must end within one code of it, and
+  // no earlier than a whole search after the release.
   task automatic late_release_startup(input int trim, input int release_at);
     logic [5:0] final_code;
+    int done_cycle;
 
     kind = LATE_RELEASE;
     release_cycle = release_at;
@@ -285,7 +278,6 @@ module cal_sar_tb;
     gain = (TARGET_CURRENT * (1.0 + target_error) * SENSE_KOHM - offset_mv) * REPLICA_RATIO
            / (SENSE_KOHM * (1.0 + sense_error) * (BASE_CURRENT + STEP_CURRENT * (trim + 0.5)));
     replica = 0.0;
-    forced_search = -1;
     start(MODEL, 0);
 
     checks++;
@@ -299,8 +291,13 @@ module cal_sar_tb;
         $display("  trim %0d, release at cycle %0d", trim, release_at);
       end
 
-      // done by a search that read a forced decision
-      if (forced_search == (cycles - 1) / 36 - 1) late_release_early_done++;
+      // the wait ends one edge after the one that raised cal_done
+      done_cycle = cycles - 1;
+      if (done_cycle < release_at + 36) begin
+        late_release_early_done++;
+        fail("late release: cal_done before a whole search with the reference");
+        $display("  trim %0d, release at cycle %0d, done at cycle %0d", trim, release_at, done_cycle);
+      end
 
       final_code = code;
       repeat (8) @(posedge clk);
@@ -348,6 +345,30 @@ module cal_sar_tb;
     if (!cal_done || code !== 6'd19) fail("late reference");
     else if (cycles <= 36) fail("done before a whole search with the reference");
 
+    // ref_ok low from reset: held at the start, then a whole search once it rises
+    reference_on = 1'b0;
+    start(IDEAL, 20);
+    repeat (60) @(posedge clk);
+    checks++;
+    if (cal_done !== 1'b0 || code !== 6'd32) fail("search not held with ref_ok low");
+    reference_on = 1'b1;
+    while (!cal_done && cycles < WAIT) @(posedge clk);
+    #1;
+    if (!cal_done || code !== 6'd19) fail("ref_ok late");
+    else if (cycles - 1 < 60 + 36) fail("done before a whole search with ref_ok");
+
+    // ref_ok lost for three cycles in the middle of a search: it starts again
+    start(IDEAL, 40);
+    repeat (20) @(posedge clk);
+    reference_on = 1'b0;
+    repeat (3) @(posedge clk);
+    reference_on = 1'b1;
+    checks++;
+    while (!cal_done && cycles < WAIT) @(posedge clk);
+    #1;
+    if (!cal_done || code !== 6'd39) fail("ref_ok lost");
+    else if (cycles - 1 < 23 + 36) fail("done before a whole search after ref_ok returned");
+
     // reset in the middle of a search
     start(IDEAL, 40);
     repeat (15) @(posedge clk);
@@ -367,8 +388,8 @@ module cal_sar_tb;
     repeat (10) model_startup(MODEL_STUCK_LOW);
     repeat (10) model_startup(MODEL_STUCK_HIGH);
 
-    // With iref missing the detector holds sense far under target, so every decision
-    // reads above, the search ends at code 0, the bracket check fails and the search restarts.
+    // With iref missing ref_ok stays low and the search is held at its start, while
+    // the comparator reads its own offset against its noise.
     repeat (40) model_startup(NO_REFERENCE);
 
     // reference arriving at every cycle of the first two searches and a little beyond
