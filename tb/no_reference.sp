@@ -1,7 +1,7 @@
 dpa915 missing reference bench: iref absent for the whole run, rf off
 .include $ROOT/spice/dpa915.sp
 
-* the second search's bracket check decides at 18.35 us
+* as long as two whole searches with their bracket checks, 18.35 us after the first clock edge
 .param t_reset=0.5u t_end=18.75u
 
 * supply through 0.2 ohm
@@ -25,10 +25,10 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(cal_done) v(xdut.xcore.c4)
+save v(cal_done) v(xdut.xcore.c4) v(xdut.ref_ok)
 
-* every decision here is 0.6 V or more, so a looser tolerance than the loop's other
-* benches holds them and takes a third of the time
+* the held search reads no decision, so a looser tolerance than the loop's other
+* benches serves and takes a third of the time
 option reltol=1e-2
 tran 1n $&t_end 0 10n
 let half = supply_volts/2
@@ -38,11 +38,13 @@ meas tran done_end find v(cal_done) at=$&t_end
 meas tran cal_done_peak_v max v(cal_done) from=0 to=$&t_end
 let no_reference_done = done_end gt half
 
-* searches started: bit 4 rises once a search, when its trial is set after the msb
+* msb decisions: bit 4 rises once a search, when its trial is set after the msb.
+* None over the run shows that the logic held the search at its start.
 let bit4 = v(xdut.xcore.c4) gt half
 let points = length(bit4)
 let rises = bit4[1,points-1] - bit4[0,points-2]
-let searches = mean(rises gt 0.5)*(points-1)
-print no_reference_done cal_done_peak_v searches
+let msb_decisions = mean(rises gt 0.5)*(points-1)
+meas tran ref_ok_peak_v max v(xdut.ref_ok) from=0 to=$&t_end
+print no_reference_done cal_done_peak_v msb_decisions ref_ok_peak_v
 .endc
 .end
