@@ -14,6 +14,11 @@ set_input_transition 1.2 [all_inputs]
 set_input_delay -max [expr 0.5 * $period] -clock clk [get_ports cmp]
 set_input_delay -min 0.0 -clock clk [get_ports cmp]
 
+# ref_ok passes two flip-flops, which take it at any moment, so its delay
+# only times the path into the first one, as for cmp
+set_input_delay -max [expr 0.5 * $period] -clock clk [get_ports ref_ok]
+set_input_delay -min 0.0 -clock clk [get_ports ref_ok]
+
 # The reset is timed as a synchronous release, 150 ns after a rising edge as in the
 # benches. The search has no synchroniser, so a release at any moment can go metastable.
 set_input_delay -max 150.0 -clock clk [get_ports rst_n]
