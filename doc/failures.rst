@@ -185,4 +185,4 @@ Reference detector forcing the replica below target
    The first reference-present detector pulled target low while iref was missing, so every decision read the replica below target and the search ended at code 63. When iref arrived between the bracket's two compares, the code-62 compare was still forced below while the code-63 compare was real and read above, and cal_done rose at code 63, about 1.56 times the nominal DAC current. The logic bench's late-release case, with the force released at every cycle from 0 to 79 at twelve trim points, gave 98 such start-ups of 960. The force device now pulls sense low, the search ends at code 0 and the compare below the result is forced above, so the bracket fails. The same case gives none.
 
 Early done with the replica forced above
-   With the force above, the late-reference bench at tt (iref 2 us after reset, trim code 19) cleared the msb on a forced decision, which agrees with a trim point under 32, and the rest of that first search ran with iref present. cal_done rose at cycle 36 with code 19 (replica -0.89%), so late_iref_early_done reads 1 at tt. At ss_cold the first search failed its bracket and cal_done rose at cycle 72. In the logic bench's late-release case 123 of 960 start-ups end on a search that read a forced decision, every one within a code of its trim point, against 231 with the force below. Either direction keeps a forced decision whenever it agrees with the trim point, so a force on the comparator alone cannot hold cal_done low until a whole search has run with iref present. Not mended.
+   With the force above, the late-reference bench at tt (iref 2 us after reset, trim code 19) cleared the msb on a forced decision, which agrees with a trim point under 32, and the rest of that first search ran with iref present. cal_done rose at cycle 36 with code 19 (replica -0.89%), so late_iref_early_done reads 1 at tt. At ss_cold the first search failed its bracket and cal_done rose at cycle 72. In the logic bench's late-release case 123 of 960 start-ups end on a search that read a forced decision, every one within a code of its trim point, against 231 with the force below. Either direction keeps a forced decision whenever it agrees with the trim point, so a force on the comparator alone cannot hold cal_done low until a whole search has run with iref present. The detector's flag now reaches the logic as ref_ok through a thick-oxide inverter and two flip-flops, and the search is held at its start while it is low; the force device and its twin left the replica. The same late-release case gives no early and no wrong done.
