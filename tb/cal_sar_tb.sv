@@ -27,6 +27,11 @@ module cal_sar_tb;
   localparam real SENSE_SIGMA = 0.001;
   localparam real OFFSET_SIGMA_MV = 1.5;
   localparam real SETTLING_NS = 107.0;
+  localparam real REFERENCE_CURRENT = 10.0;
+
+  // reference-present detector at its weakest corner: the largest pull-up that the
+  // copy of iref must beat (ff_cold)
+  localparam real PULLUP_CURRENT = 2.4;
   localparam real PI = 3.14159265358979;
 
   // model start-ups
@@ -35,10 +40,13 @@ module cal_sar_tb;
   localparam int MODEL_STUCK_LOW = 2;
   localparam int MODEL_STUCK_HIGH = 3;
   localparam int NO_REFERENCE = 4;
+  localparam int LATE_RELEASE = 5;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cmp;
+  logic       ref_ok = 1'b1;
+  logic       reference_on = 1'b1;
   logic [5:0] code;
   logic       cal_done;
 
@@ -56,6 +64,11 @@ module cal_sar_tb;
   int model_seed = 2915;
   int startups = 0;
   int no_reference_done = 0;
+  int release_cycle = 0;
+  int late_trims[12] = '{2, 3, 9, 17, 24, 31, 32, 40, 47, 55, 60, 61};
+  int late_release_startups = 0;
+  int late_release_wrong_done = 0;
+  int late_release_early_done = 0;
   int kind = IN_RANGE;
   real gain = 1.0;
   real target_error = 0.0;
@@ -69,7 +82,7 @@ module cal_sar_tb;
   real worst_replica_error = 0.0;
   real largest_decision_error = 0.0;
 
-  cal_sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .cal_done(cal_done));
+  cal_sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .ref_ok(ref_ok), .code(code), .cal_done(cal_done));
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -81,7 +94,7 @@ module cal_sar_tb;
       STUCK_HIGH:     cmp <= 1'b1;
       ALTERNATE:      cmp <= toggle;
       EDGE_NOISE:     cmp <= (code == threshold) ? ($random(seed) & 1) : (code > threshold);
-      LATE_REFERENCE: cmp <= (cycles < late_cycles) ? 1'b0 : (code >= threshold);
+      LATE_REFERENCE: cmp <= (cycles < late_cycles) ? 1'b1 : (code >= threshold);
       MODEL:          ;
       default:        cmp <= (code >= threshold);
     endcase
@@ -99,13 +112,21 @@ module cal_sar_tb;
     return radius * $cos(2.0 * PI * uniform());
   endfunction
 
+  function automatic real reference();
+    if (kind == NO_REFERENCE || (kind == LATE_RELEASE && cycles < release_cycle)) return 0.0;
+    return REFERENCE_CURRENT;
+  endfunction
+
   function automatic real static_replica(input int level);
-    return (kind == NO_REFERENCE) ? 0.0 : gain * (BASE_CURRENT + STEP_CURRENT * level) / REPLICA_RATIO;
+    return (reference() == 0.0) ? 0.0 : gain * (BASE_CURRENT + STEP_CURRENT * level) / REPLICA_RATIO;
   endfunction
 
   function automatic real target();
-    return (kind == NO_REFERENCE) ? 0.0 : TARGET_CURRENT * (1.0 + target_error);
+    return (reference() == 0.0) ? 0.0 : TARGET_CURRENT * (1.0 + target_error);
   endfunction
+
+  // ref_ok from the reference-present detector, whose copy of iref must beat the pull-up
+  always @(negedge clk) ref_ok <= (behaviour == MODEL) ? (reference() > PULLUP_CURRENT) : reference_on;
 
   // code where the replica meets the target, offset included
   function automatic real crossing(input real offset);
@@ -124,7 +145,8 @@ module cal_sar_tb;
       decision_mv = SENSE_KOHM * ((1.0 + sense_error) * replica - target()) + offset_mv + noise_mv * normal();
 
       // error of each decision that the search reads at the next edge (cycles 7 to 35 of 36)
-      if (rst_n && !cal_done && cycles % 4 == 2 && cycles % 36 >= 6 && kind != NO_REFERENCE) begin
+      if (rst_n && !cal_done && cycles % 4 == 2 && cycles % 36 >= 6 && kind != NO_REFERENCE
+          && kind != LATE_RELEASE) begin
         error_codes = $abs(decision_mv - offset_mv
                            - SENSE_KOHM * ((1.0 + sense_error) * static_replica(code) - target())) / code_volts();
         if (error_codes > worst_decision) worst_decision = error_codes;
@@ -224,7 +246,10 @@ module cal_sar_tb;
         if ($abs(static_replica(code) / target() - 1.0) > worst_replica_error)
           worst_replica_error = $abs(static_replica(code) / target() - 1.0);
       end
-      NO_REFERENCE: if (cal_done) no_reference_done++;
+      NO_REFERENCE: if (cal_done) begin
+        no_reference_done++;
+        fail("model: cal_done rose with iref missing");
+      end
       default: if (cal_done) fail("model: cal_done rose");
     endcase
 
@@ -234,6 +259,50 @@ module cal_sar_tb;
       repeat (8) @(posedge clk);
       #1;
       if (code !== final_code || cal_done !== 1'b1) fail("model: code moved after done");
+    end
+  endtask
+
+  // iref and the detector's ref_ok arrive at release_cycle. The replica meets target
+  // half a code above the trim point, so a done must end within one code of it, and
+  // no earlier than a whole search after the release.
+  task automatic late_release_startup(input int trim, input int release_at);
+    logic [5:0] final_code;
+    int done_cycle;
+
+    kind = LATE_RELEASE;
+    release_cycle = release_at;
+    late_release_startups++;
+    target_error = TARGET_SIGMA * normal();
+    sense_error = SENSE_SIGMA * normal();
+    offset_mv = OFFSET_SIGMA_MV * normal();
+    gain = (TARGET_CURRENT * (1.0 + target_error) * SENSE_KOHM - offset_mv) * REPLICA_RATIO
+           / (SENSE_KOHM * (1.0 + sense_error) * (BASE_CURRENT + STEP_CURRENT * (trim + 0.5)));
+    replica = 0.0;
+    start(MODEL, 0);
+
+    checks++;
+    while (!cal_done && cycles < WAIT) @(posedge clk);
+    #1;
+    if (!cal_done) fail("late release: cal_done never rose");
+    else begin
+      if (code < trim - 1 || code > trim + 1) begin
+        late_release_wrong_done++;
+        fail("late release: final code outside the bracket of the trim point");
+        $display("  trim %0d, release at cycle %0d", trim, release_at);
+      end
+
+      // the wait ends one edge after the one that raised cal_done
+      done_cycle = cycles - 1;
+      if (done_cycle < release_at + 36) begin
+        late_release_early_done++;
+        fail("late release: cal_done before a whole search with the reference");
+        $display("  trim %0d, release at cycle %0d, done at cycle %0d", trim, release_at, done_cycle);
+      end
+
+      final_code = code;
+      repeat (8) @(posedge clk);
+      #1;
+      if (code !== final_code || cal_done !== 1'b1) fail("late release: code moved after done");
     end
   endtask
 
@@ -276,6 +345,30 @@ module cal_sar_tb;
     if (!cal_done || code !== 6'd19) fail("late reference");
     else if (cycles <= 36) fail("done before a whole search with the reference");
 
+    // ref_ok low from reset: held at the start, then a whole search once it rises
+    reference_on = 1'b0;
+    start(IDEAL, 20);
+    repeat (60) @(posedge clk);
+    checks++;
+    if (cal_done !== 1'b0 || code !== 6'd32) fail("search not held with ref_ok low");
+    reference_on = 1'b1;
+    while (!cal_done && cycles < WAIT) @(posedge clk);
+    #1;
+    if (!cal_done || code !== 6'd19) fail("ref_ok late");
+    else if (cycles - 1 < 60 + 36) fail("done before a whole search with ref_ok");
+
+    // ref_ok lost for three cycles in the middle of a search: it starts again
+    start(IDEAL, 40);
+    repeat (20) @(posedge clk);
+    reference_on = 1'b0;
+    repeat (3) @(posedge clk);
+    reference_on = 1'b1;
+    checks++;
+    while (!cal_done && cycles < WAIT) @(posedge clk);
+    #1;
+    if (!cal_done || code !== 6'd39) fail("ref_ok lost");
+    else if (cycles - 1 < 23 + 36) fail("done before a whole search after ref_ok returned");
+
     // reset in the middle of a search
     start(IDEAL, 40);
     repeat (15) @(posedge clk);
@@ -295,15 +388,23 @@ module cal_sar_tb;
     repeat (10) model_startup(MODEL_STUCK_LOW);
     repeat (10) model_startup(MODEL_STUCK_HIGH);
 
-    // With iref missing both sense nodes sit at vdd and each decision is the offset
-    // plus noise. Where noise rivals the offset, the bracket can pass by chance.
+    // With iref missing ref_ok stays low and the search is held at its start, while
+    // the comparator reads its own offset against its noise.
     repeat (40) model_startup(NO_REFERENCE);
+
+    // reference arriving at every cycle of the first two searches and a little beyond
+    foreach (late_trims[index])
+      for (int release_at = 0; release_at <= 79; release_at++)
+        late_release_startup(late_trims[index], release_at);
 
     $display("startups = %0d", startups);
     $display("largest_decision_error_codes = %0.3f", largest_decision_error);
     $display("largest_code_error = %0.0f", worst_code_error);
     $display("largest_replica_error_pct = %0.2f", 100.0 * worst_replica_error);
     $display("no_reference_done = %0d", no_reference_done);
+    $display("late_release_startups = %0d", late_release_startups);
+    $display("late_release_wrong_done = %0d", late_release_wrong_done);
+    $display("late_release_early_done = %0d", late_release_early_done);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
