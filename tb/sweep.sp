@@ -36,6 +36,7 @@ save v(xdut.xcore.xsplitter.split) v(xdut.xcore.xcombiner.main_branch) v(xdut.xc
 save v(xdut.xcore.drv_gate) v(xdut.xcore.drv_drain) v(xdut.xcore.xdriver.cascode_gate) v(xdut.xcore.drv_bias)
 save @r.xdut.xcore.xcombiner.xmainfeed.r1[i] @r.xdut.xcore.xcombiner.xpeakfeed.r1[i]
 save @r.xdut.xcore.xcombiner.xmainbranch.r1[i] @c.xdut.xcore.xcombiner.xpeakbranch.c1[i]
+save @r.xdut.xcore.xsplitter.xinputcoil.r1[i] @c.xdut.xcore.xsplitter.xblock.c1[i] @r.xdut.xcore.xdriverfeed.r1[i]
 
 * one tolerance for every deck that runs the loop, checked on sub-millivolt decisions in the comparator bench
 option reltol=1e-3
@@ -46,6 +47,11 @@ let main_idc = @r.xdut.xcore.xcombiner.xmainfeed.r1[i]
 let peak_idc = @r.xdut.xcore.xcombiner.xpeakfeed.r1[i]
 let main_iout = @r.xdut.xcore.xcombiner.xmainbranch.r1[i]
 let peak_iout = @c.xdut.xcore.xcombiner.xpeakbranch.c1[i]
+
+* driver: current into the splitter, dc from its feed coil
+let driver_vout = v(xdut.xcore.drv_out)
+let driver_iout = @r.xdut.xcore.xsplitter.xinputcoil.r1[i] + @c.xdut.xcore.xsplitter.xblock.c1[i]
+let driver_idc = @r.xdut.xcore.xdriverfeed.r1[i]
 
 * device voltages
 let main_vdrain = v(xdut.xcore.d_main)
@@ -88,6 +94,7 @@ set wr_vecnames
 wrdata sweep.txt v(rf_out) v(rf_in) v(rf_source) v(amplitude) i(vsupply) v(vdd)
 + main_idc main_iout main_vdrain main_vds_lower main_vds_upper main_vgs_upper main_pwell
 + peak_idc peak_iout peak_vdrain peak_vds_lower peak_vds_upper peak_vgs_upper peak_pwell
++ driver_vout driver_iout driver_idc
 + mim_driver_input mim_driver_output mim_driver_shunt mim_driver_cascode mim_driver_bias mim_driver_reference
 + mim_split_block mim_split_main mim_split_peak mim_main_coupling mim_main_gate mim_main_shunt mim_main_bias
 + mim_peak_coupling mim_peak_gate mim_peak_shunt mim_peak_bias mim_core_bypass

@@ -219,6 +219,10 @@ def staircase(swap_cells=False):
     main_idc = [0.010, 0.020, 0.030, 0.040]
     peak_idc = [0.0, 0.0005, 0.005, 0.020]
     main_swing = [2.0, 3.0, 3.3, 3.6]
+    peak_current = [0.002, 0.0125, 0.015, 0.04]
+    peak_phase = [-150.0, -130.0, -100.0, -90.0]
+    driver_current = [0.004, 0.01, 0.015, 0.02]
+    driver_idc = [0.004, 0.007, 0.01, 0.012]
     t = (np.arange(5 * step_cycles * per_cycle) + 0.5) / (per_cycle * F0)
     step = np.floor(t * F0 / step_cycles).astype(int) - 1
     on = step >= 0
@@ -234,12 +238,15 @@ def staircase(swap_cells=False):
         "v(rf_out)": pick([math.sqrt(2 * 50 * 1e-3 * 10 ** (level / 10)) for level in pout]) * np.cos(wt),
         "i(vsupply)": -pick(idd),
         "v(vdd)": np.full_like(t, 1.8),
+        "driver_vout": 2.0 * np.cos(wt),
+        "driver_iout": pick(driver_current) * np.cos(wt + math.pi / 3),
+        "driver_idc": pick(driver_idc),
     }
     cells = {
         "main": dict(idc=pick(main_idc), iout=0.05 * np.cos(wt), vdrain=1.8 + pick(main_swing) * np.cos(wt + math.pi / 6),
                      vds_lower=1.0 + 1.4 * np.cos(wt), vds_upper=2.0 + 2.1 * np.cos(wt),
                      vgs_upper=1.0 + 0.3 * np.cos(wt), pwell=-0.5 + 0.2 * np.cos(wt)),
-        "peak": dict(idc=pick(peak_idc), iout=0.04 * np.cos(wt - math.pi / 2), vdrain=1.8 + 1.5 * np.cos(wt - math.pi / 2),
+        "peak": dict(idc=pick(peak_idc), iout=pick(peak_current) * np.cos(wt + np.radians(pick(peak_phase))), vdrain=1.8 + 1.5 * np.cos(wt - math.pi / 2),
                      vds_lower=0.8 + 1.0 * np.cos(wt), vds_upper=1.5 + 1.8 * np.cos(wt),
                      vgs_upper=0.9 + 0.2 * np.cos(wt), pwell=-0.4 + 0.3 * np.cos(wt)),
     }
@@ -255,10 +262,13 @@ def staircase(swap_cells=False):
     return columns, idd, pout, drive
 
 
+DESIGN = (40.0, 52.0)
+
+
 def test_sweep_known_staircase():
     from meas import sweep
     columns, idd, pout, drive = staircase()
-    found, levels, rows = sweep.figures(columns)
+    found, levels, rows = sweep.figures(columns, DESIGN)
     assert levels == pytest.approx(drive, abs=1e-6)
     pin = [1e-3 * 10 ** (level / 10) for level in drive]
     pae = [100 * (1e-3 * 10 ** (p / 10) - q) / (i * 1.8) for p, q, i in zip(pout, pin, idd)]
@@ -271,9 +281,14 @@ def test_sweep_known_staircase():
     assert found["main_upper_vgs_on_min_v"] == pytest.approx(0.7, abs=0.01)
     assert found["pwell_forward_v"] == pytest.approx(-0.1, abs=0.01)
     assert found["mim_peak_v"] == pytest.approx(4.5, abs=0.01)
-    assert found["phase_backoff_deg"] == pytest.approx(-90.0, abs=0.5)
-    assert found["phase_doherty_min_deg"] == pytest.approx(-90.0, abs=0.5)
+    assert found["phase_backoff_deg"] == pytest.approx(-130.0, abs=0.5)
+    assert found["phase_sat_deg"] == pytest.approx(-90.0, abs=0.5)
+    assert found["gamma_sat"] == pytest.approx(0.8, abs=0.005)
+    # step 1 has gamma 0.25 but only 2.5% of the main's dc current, and counts
+    assert found["phase_doherty_min_deg"] == pytest.approx(-130.0, abs=0.5)
     assert found["phase_doherty_max_deg"] == pytest.approx(-90.0, abs=0.5)
+    assert found["driver_out_dbm"] == pytest.approx(10.0, abs=0.02)
+    assert found["driver_idd_ma"] == pytest.approx(12.0, rel=1e-3)
     assert found["peak_share_backoff_pct"] == pytest.approx(2.5, abs=0.05)
     assert found["peak_on_dbm"] == pytest.approx(-6 + 3 * 2.5 / (100 * 5 / 30 - 2.5), abs=0.01)
     assert found["main_flatness_db"] == pytest.approx(20 * math.log10(3.6 / 3.0), abs=0.01)
@@ -297,7 +312,7 @@ def test_cell_load_and_efficiency():
 def test_sweep_step_table():
     from meas import sweep
     columns = staircase()[0]
-    found, levels, rows = sweep.figures(columns)
+    found, levels, rows = sweep.figures(columns, DESIGN)
     lines = sweep.step_lines(levels, rows)
     assert lines[0] == sweep.STEP_COLUMNS and len(lines) == 5
     header = lines[0].split(",")
@@ -311,19 +326,83 @@ def test_sweep_step_table():
     assert float(last["peak_de_pct"]) == pytest.approx(100 * 0.5 * 1.5 * 0.04 / (0.020 * 1.8), rel=3e-3)
     assert first["peak_de_pct"] == "none"
     assert float(last["phase_deg"]) == pytest.approx(-90.0, abs=0.1)
+    assert float(first["phase_deg"]) == pytest.approx(-150.0, abs=0.1)
+    assert float(first["gamma"]) == pytest.approx(0.04, abs=5e-4)
+    assert float(last["gamma"]) == pytest.approx(0.8, abs=5e-4)
+    # 40 (1 - 0.8 j) + 52 j
+    assert float(last["main_equation_re_ohm"]) == pytest.approx(40.0, abs=0.05)
+    assert float(last["main_equation_im_ohm"]) == pytest.approx(20.0, abs=0.05)
+    # 40 (1 + 0.04 e^{-150 j}) + 52 j
+    assert float(first["main_equation_re_ohm"]) == pytest.approx(40 - 1.6 * math.cos(math.radians(30)), abs=0.05)
+    assert float(first["main_equation_im_ohm"]) == pytest.approx(52 - 0.8, abs=0.05)
+    assert float(last["driver_out_dbm"]) == pytest.approx(10.0, abs=0.02)
+    assert float(first["driver_idd_ma"]) == pytest.approx(4.0, abs=0.01)
 
 
 def test_doherty_phase_range_either_order():
     from meas import sweep
-    assert sweep.doherty_phase_range([-150, -80, -95], [1, 6, 40]) == (-95, -80)
-    assert sweep.doherty_phase_range([-150, -95, -80], [1, 40, 6]) == (-95, -80)
+    assert sweep.doherty_phase_range([-150, -80, -95], [0.1, 0.2, 0.9]) == (-95, -80)
+    assert sweep.doherty_phase_range([-150, -95, -80], [0.1, 0.9, 0.2]) == (-95, -80)
+    assert sweep.doherty_phase_range([-150, -95, -80], [0.19, 0.9, 0.3]) == (-95, -80)
     with pytest.raises(rf.NoFigure):
-        sweep.doherty_phase_range([-150, -120], [1, 4.9])
+        sweep.doherty_phase_range([-150, -120], [0.05, 0.199])
+    with pytest.raises(rf.NoFigure):
+        sweep.doherty_phase_range([-150, -120], [0.5])
+
+
+def test_equation_load_sign_of_phase():
+    from meas import sweep
+    lagging = sweep.equation_load(40.0, 52.0, 0.05, -0.05j)
+    leading = sweep.equation_load(40.0, 52.0, 0.05, 0.05j)
+    assert lagging == pytest.approx(40 + 12j, abs=1e-9)
+    assert leading == pytest.approx(40 + 92j, abs=1e-9)
+    assert sweep.equation_load(40.0, 52.0, 0.1, 0.05) == pytest.approx(60 + 52j, abs=1e-9)
+    with pytest.raises(rf.NoFigure):
+        sweep.equation_load(40.0, 52.0, 0j, 0.05)
+
+
+COMBINER = """* combiner
+.subckt combiner dm dp out vdd vss
+xmainfeed vdd dm coil l=8n
+xmainbranch dm main_branch coil l=10n
+xmainblock main_branch common sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=2
+xpeakbranch dp common sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xoutputcoil common out coil l=3.48n
+xoutputcap out vss sky130_fd_pr__cap_mim_m3_1
++ w=28.8 l=28.8
+.ends combiner
+"""
+
+
+def test_combiner_design_values():
+    from meas import sweep
+    r_load, reactance = sweep.combiner_design(COMBINER)
+    # 10 nh is 57.49 ohm; two 100 um mims are 40.15 pf, 4.33 ohm
+    assert reactance == pytest.approx(57.49 - 4.33, abs=0.02)
+    # 50 ohm with 1.680 pf (103.5 ohm) in shunt, 3.48 nh (20.01 ohm) in series
+    assert r_load == pytest.approx(40.54, abs=0.05)
+    shorter = COMBINER.replace("l=10n", "l=5n")
+    assert sweep.combiner_design(shorter)[1] == pytest.approx(28.75 - 4.33, abs=0.02)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xmainblock", "xmainbloc"),
+    ("xmainbranch dm main_branch coil l=10n", "xmainbranch dm main_branch coil"),
+    ("common out coil", "common out sky130_fd_pr__cap_mim_m3_1"),
+    ("+ w=28.8 l=28.8", "+ w=28.8"),
+    ("l=10n", "l=ten"),
+    (".ends combiner", ""),
+])
+def test_combiner_design_garbled(old, new):
+    from meas import netlist, sweep
+    assert old in COMBINER
+    with pytest.raises(netlist.BadNetlist):
+        sweep.combiner_design(COMBINER.replace(old, new))
 
 
 def test_sweep_worst_in_both_orders():
     from meas import sweep
-    found = sweep.figures(staircase(swap_cells=True)[0])[0]
+    found = sweep.figures(staircase(swap_cells=True)[0], DESIGN)[0]
     assert found["vds_peak_v"] == pytest.approx(4.1, abs=0.01)
     assert found["peak_lower_vds_peak_v"] == pytest.approx(2.4, abs=0.01)
     assert found["pwell_forward_v"] == pytest.approx(-0.1, abs=0.01)
@@ -334,10 +413,13 @@ def test_sweep_needs_steps_and_capacitors(tmp_path):
     columns = staircase()[0]
     flat = dict(columns, **{"v(amplitude)": np.full_like(columns["time"], 0.2)})
     with pytest.raises(wave.BadWave):
-        sweep.figures(flat)
+        sweep.figures(flat, DESIGN)
     bare = {name: value for name, value in columns.items() if not name.startswith("mim_")}
     with pytest.raises(wave.BadWave):
-        sweep.figures(bare)
+        sweep.figures(bare, DESIGN)
+    backwards = dict(columns, driver_iout=-columns["driver_iout"])
+    with pytest.raises(rf.NoFigure):
+        sweep.figures(backwards, DESIGN)
     path = tmp_path / "sweep.txt"
     path.write_text("time v(rf_out)\n0 1\n1e-9 2\n")
     with pytest.raises(wave.BadWave):
