@@ -7,8 +7,8 @@ xdriver rf_in drv_gate drv_bias drv_drain drv_out cal_done idrv vdd vss driver
 * driver coils, outside the drawn core
 * 22.5 nh shunt arm of the input match, tunes out the gate capacitance
 xdriverinput drv_gate drv_bias coil l=22.5n
-* 13.4 nh feed, resonates the drain and match capacitance
-xdriverfeed vdd drv_drain coil l=13.4n
+* 11 nh feed, resonates the drain and match capacitance
+xdriverfeed vdd drv_drain coil l=11n
 xsplitter drv_out g_main g_peak gb_main vss splitter
 xmain g_main gb_main vb_main d_main main_middle main_deep vdd vss main_cell
 xpeak g_peak vb_peak d_peak peak_middle peak_deep vdd vss peak_cell

@@ -32,9 +32,9 @@ xcascodegateres ibias cascode_gate vss sky130_fd_pr__res_high_po w=0.69 l=4.4
 xcascodegatecap cascode_gate vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 m=6
 
 * input match, series mim here, shunt coil from gate to bias outside the core
-* The gate is loaded with about 0.6 kohm so that the line-up saturates about 3 dB before
-* full drive at ss_hot. Without it the line-up saturated 6 to 9 dB before full drive.
-xgateres gate bias vss sky130_fd_pr__res_high_po w=2.85 l=4
+* The gate is loaded with about 1.5 kohm to take gain out of the line-up, which
+* saturated 6 to 9 dB before full drive with a bare gate.
+xgateres gate bias vss sky130_fd_pr__res_high_po w=2.85 l=12
 * 1.3 pF series arm, matches the loaded gate to 50 ohm
 xinputcap in gate sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
@@ -45,8 +45,8 @@ xcommonsource mid gate vss vss sky130_fd_pr__nfet_01v8 w=520 l=0.15 nf=52 ad=75.
 xcascode drain cascode_gate mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1040 l=0.5 nf=104 ad=150.8 as=153.7 pd=1070 ps=1091
 
 * output match, series mim into about 50 ohm, feed coil from vdd to drain outside the core
-* 2.7 pF series arm, about 115 ohm at the drain for 10 dbm, blocks the dc
-xoutputcap drain out sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=2
+* 3.2 pF series arm, about 100 ohm at the drain for 11 dbm, blocks the dc
+xoutputcap drain out sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=2
 * 0.5 pF, trims the match and rolls off the harmonics
 xoutputshunt out vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
 * 20 pF local decoupling for the rf supply current

@@ -29,7 +29,7 @@ rsource rf_source rf_in 50
 
 xdriver rf_in gate bias drain out en ibias vdd 0 driver
 xinputcoil gate bias coil l=22.5n
-xfeedcoil vdd drain coil l=13.4n
+xfeedcoil vdd drain coil l=11n
 
 xsplitter out g_main g_peak gb_main 0 splitter
 xmain g_main gb_main vb_main d_main main_middle main_deep vdd 0 main_cell
