@@ -80,10 +80,21 @@ save out rf_in rf_source drain xdriver.mid @r.xfeedcoil.r1[i] @r.xsplitter.xinpu
 tran 5p $&stop 0 10p
 let splitter_coil = @r.xsplitter.xinputcoil.r1[i]
 let splitter_block = @c.xsplitter.xblock.c1[i]
-let splitter_power = v(out)*(splitter_coil + splitter_block)
+let splitter_current = splitter_coil + splitter_block
 let input_power = v(rf_in)*(v(rf_source) - v(rf_in))/50
 let cascode_vds = v(drain) - v(xdriver.mid)
-meas tran pout_w avg splitter_power from=$&start to=$&stop
+
+* fundamental into the splitter; the total would count the drain's harmonics as output
+let out_cos = v(out)*cos(2*pi*915e6*time)
+let out_sin = v(out)*sin(2*pi*915e6*time)
+let current_cos = splitter_current*cos(2*pi*915e6*time)
+let current_sin = splitter_current*sin(2*pi*915e6*time)
+meas tran out_c integ out_cos from=$&start to=$&stop
+meas tran out_s integ out_sin from=$&start to=$&stop
+meas tran current_c integ current_cos from=$&start to=$&stop
+meas tran current_s integ current_sin from=$&start to=$&stop
+let window = stop - start
+let pout_w = 2*(out_c*current_c + out_s*current_s)/(window*window)
 meas tran pin_w avg input_power from=$&start to=$&stop
 let feed = @r.xfeedcoil.r1[i]
 meas tran feed_on avg feed from=$&start to=$&stop
