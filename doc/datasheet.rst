@@ -18,7 +18,7 @@ At every start-up, with the RF drive off, a 6-bit successive-approximation searc
                            +------------- comparator <-- sense pair <-----+
       iref ------> bias_dac
 
-Each power cell is two stacked g5v0d10v5 switches. The upper switch sits in its own p-well over deep n-well with its body tied to its source, and its gate is held near vdd and coupled to the drain by a MIM. The cells are tuned for a 40 ohm load (R_L), so the combiner presents R_L(1 + j) to the main cell at 6 dB back-off and R_L at full drive. The peaking cell is biased at 0.3 of the main cell's bias (vb_main) by a resistor divider. The coils are lumped models with a Q of 12 and lie outside the drawn core. Capacitors are cap_mim_m3_1 and resistors are res_high_po.
+Each power cell is two stacked g5v0d10v5 switches. The upper switch sits in its own p-well over deep n-well with its body tied to its source, and its gate is held near vdd and coupled to the drain by a MIM. The cells are tuned for a 40 ohm load (R_L), so the combiner presents R_L(1 + j) to the main cell at 6 dB back-off and R_L at full drive. The peaking cell is biased at 0.2 of the main cell's bias (vb_main) by a resistor divider. The coils are lumped models with a Q of 12 and lie outside the drawn core. Capacitors are cap_mim_m3_1 and resistors are res_high_po.
 
 Ports
 -----
