@@ -194,7 +194,7 @@ Driver output counted with its harmonics
    The driver bench took its output as the mean of the splitter's voltage times its current, which counts the drain's harmonics, 0.25 to 0.33 dB at full drive. The whole-IP sweep reads the fundamental, 9.8 dBm at tt where the bench printed 10.2 dBm. The bench now reads the fundamental too.
 
 Driver at its +11 dBm budget
-   On the fundamental the driver reaches 54 to 56% into the splitter, so +11 dBm at 1.8 V needs about 12.5 mA. On the driver bench with the first-cut cells, a 3.4 or 3.8 pF output arm with an 11 nH feed and the 0.6 kohm gate load gave 10.48 and 10.56 dBm at 11.2 and 11.6 mA, a 16 nH or 19 nH feed dropped the fundamental efficiency to 45 to 50%, and a 1.0 to 1.6 pF output shunt to 51 to 55%. A gate load of about 1.5 kohm with the 3.2 pF arm and an 11 nH feed gives 10.75 dBm at 11.7 mA in the whole IP at tt (sweep), which is kept. The line-up is then within 1 dB of its full-drive output from about -6 dBm of drive at tt, against -4 dBm before.
+   On the fundamental the driver reaches 54 to 56% into the splitter, so +11 dBm at 1.8 V needs about 12.5 mA. On the driver bench with the first-cut cells, a 3.4 or 3.8 pF output arm with an 11 nH feed and the 0.6 kohm gate load gave 10.48 and 10.56 dBm at 11.2 and 11.6 mA, a 16 nH or 19 nH feed dropped the fundamental efficiency to 45 to 50%, and a 1.0 to 1.6 pF output shunt to 51 to 55%. A gate load of about 1.5 kohm with the 3.2 pF arm and an 11 nH feed gives 10.73 dBm at 11.6 mA in the whole IP at tt (sweep), which is kept. At 1.7 V the cold corner draws 12.6 mA (ss_cold). The line-up is then within 1 dB of its full-drive output from about -6 dBm of drive at tt, against -4 dBm before.
 
 Main high-pass MIM at 1.12 pF
    With the middle-node cells, a 1.12 pF main MIM and a 3.1 nH input coil set the peaking current -97 to -79 degrees behind the main's wherever gamma is 0.2 or more, on a drive staircase of the driver and power stage at tt, with 29.1% back-off and 42.0% peak PAE there against 27.6% and 45.3%. The gate phase at tt then sits about 25 degrees from the centre of the crossed corners' range. power_stage at ss, 1.7 V, 85 C with fast passives gave 7.3 dBm and -6.4% PAE at 11 dBm (gate phase -177 degrees), against 15.3 dBm and 20.7% with the kept splitter. Not kept.
@@ -204,3 +204,6 @@ Main high-pass MIM at 1.42 pF
 
 Splitter held at -90 degrees over the Doherty region
    The main gate and its 5.45 nH coil form a tank near resonance. From the peaking cell's turn-on to full drive the drawn gate moves from -1.2 - j27.7 ohm to 0.1 - j30 ohm (its Miller resistance and capacitance change with the main's drain swing), which turns the main gate's phase by about 32 degrees, while the peaking branch moves by 3. A search of the six splitter values on a linear model of the splitter with those gate impedances, the driver's power and the MIM corners found no set that holds the gate phase within 13 degrees over that range and over the MIM corners. The sets nearest to it leave the main gate at 0.5 to 0.8 V at full drive against 1.37 V, because a lower-Q tank takes gate power that the driver does not have. The splitter stays as it was, with the current phase at -75 to -52 degrees at tt (sweep).
+
+Back-off PAE at tt with the middle-node cells
+   Until the peaking cell conducts, the combiner shows the main cell 43 + j55 ohm, so the main saturates (2.1 V of drain fundamental) only from about 12 dBm of output, where the line-up gives 30.9% (sweep, tt). 6 dB below the 16.7 dBm saturated output the main swings 1.8 V, and back-off PAE is 27.5%. 30% needs about 18 dBm of saturated output, or a larger back-off load in the combiner. The 1.12 pF main MIM saturated the main earlier (29.1% against 27.6% on the drive staircase at tt) but failed at the crossed corner above. The peaking bias at 0.3 of the main bias gave 27.8% at tt and 28.9% at ff_cold against 27.5% and 28.2% (sweep), with the peaking cell still under 1% of the main's current at back-off, a turn-on 0.5 to 0.7 dB earlier and 1 point more peak PAE. The driver at its budget moved back-off PAE from 25.5% to 25.8% with the first-cut cells. The bias stays at 0.2.
