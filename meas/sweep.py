@@ -284,7 +284,8 @@ def main():
     columns = wave.read_wrdata(os.path.join(folder, "sweep.txt"), NEED)
     with open(COMBINER) as handle:
         design = combiner_design(handle.read())
-    print(f"combiner R_L = {design[0]:.2f} ohm, X_M = {design[1]:.2f} ohm")
+    print(f"combiner_r_load_ohm = {design[0]:.6g}")
+    print(f"combiner_x_main_ohm = {design[1]:.6g}")
     found, drive, rows = figures(columns, design)
     for line in write_steps(os.path.join(folder, "sweep_steps.csv"), drive, rows):
         print("step " + line.replace(",", " "))
