@@ -7,8 +7,8 @@ xdriver rf_in drv_gate drv_bias drv_drain drv_out cal_done idrv vdd vss driver
 * driver coils, outside the drawn core
 * 22.5 nh shunt arm of the input match, tunes out the gate capacitance
 xdriverinput drv_gate drv_bias coil l=22.5n
-* 13.4 nh feed, resonates the drain and match capacitance
-xdriverfeed vdd drv_drain coil l=13.4n
+* 11 nh feed, resonates the drain and match capacitance
+xdriverfeed vdd drv_drain coil l=11n
 * middle-node resonator coils, tune each stack's middle node near the carrier
 xmaintank main_tank vss coil l=8n
 xpeaktank peak_tank vss coil l=11n
