@@ -40,12 +40,12 @@ set driver(enable_p) {2 0.5}
 set driver(off) {1 0.5}
 set driver(cascode_gate_res) {0.69 4.4}
 set driver(bias_res) {0.69 20.1}
-set driver(gate_res) {2.85 4.0}
+set driver(gate_res) {2.85 12.0}
 set driver(cascode_gate_cap) {28.7 28.7 6}
 set driver(reference_cap) {22.2 22.2 1}
 set driver(bias_cap) {28.7 28.7 3}
 set driver(input_cap) {26 26 1}
-set driver(output_cap) {26 26 2}
+set driver(output_cap) {28 28 2}
 set driver(output_shunt) {16.2 16.2 1}
 set driver(supply_cap) {30 30 11}
 
