@@ -30,8 +30,8 @@ set num_threads=1
 save v(rf_out) v(rf_in) v(rf_source) v(amplitude) i(vsupply) v(vdd) v(xdut.xcore.drv_out)
 save v(xdut.xcore.d_main) v(xdut.xcore.d_peak) v(xdut.xcore.g_main) v(xdut.xcore.g_peak) v(xdut.xcore.gb_main)
 save v(xdut.xcore.vb_main) v(xdut.xcore.vb_peak) v(xdut.xcore.xdriver.reference)
-save v(xdut.xcore.main_middle) v(xdut.xcore.xmain.upper_gate) v(xdut.xcore.main_deep)
-save v(xdut.xcore.peak_middle) v(xdut.xcore.xpeak.upper_gate) v(xdut.xcore.peak_deep)
+save v(xdut.xcore.main_middle) v(xdut.xcore.xmain.upper_gate) v(xdut.xcore.main_deep) v(xdut.xcore.main_tank)
+save v(xdut.xcore.peak_middle) v(xdut.xcore.xpeak.upper_gate) v(xdut.xcore.peak_deep) v(xdut.xcore.peak_tank)
 save v(xdut.xcore.xsplitter.split) v(xdut.xcore.xcombiner.main_branch) v(xdut.xcore.xcombiner.common)
 save v(xdut.xcore.drv_gate) v(xdut.xcore.drv_drain) v(xdut.xcore.xdriver.cascode_gate) v(xdut.xcore.drv_bias)
 save @r.xdut.xcore.xcombiner.xmainfeed.r1[i] @r.xdut.xcore.xcombiner.xpeakfeed.r1[i]
@@ -79,10 +79,12 @@ let mim_main_coupling = v(xdut.xcore.d_main) - v(xdut.xcore.xmain.upper_gate)
 let mim_main_gate = v(xdut.xcore.xmain.upper_gate)
 let mim_main_shunt = v(xdut.xcore.d_main) - v(vdd)
 let mim_main_bias = v(xdut.xcore.gb_main)
+let mim_main_block = v(xdut.xcore.main_middle) - v(xdut.xcore.main_tank)
 let mim_peak_coupling = v(xdut.xcore.d_peak) - v(xdut.xcore.xpeak.upper_gate)
 let mim_peak_gate = v(xdut.xcore.xpeak.upper_gate)
 let mim_peak_shunt = v(xdut.xcore.d_peak) - v(vdd)
 let mim_peak_bias = v(xdut.xcore.vb_peak)
+let mim_peak_block = v(xdut.xcore.peak_middle) - v(xdut.xcore.peak_tank)
 let mim_core_bypass = v(xdut.xcore.vb_main)
 let mim_combiner_main = v(xdut.xcore.xcombiner.main_branch) - v(xdut.xcore.xcombiner.common)
 let mim_combiner_peak = v(xdut.xcore.d_peak) - v(xdut.xcore.xcombiner.common)
@@ -97,7 +99,7 @@ wrdata sweep.txt v(rf_out) v(rf_in) v(rf_source) v(amplitude) i(vsupply) v(vdd)
 + driver_vout driver_iout driver_idc
 + mim_driver_input mim_driver_output mim_driver_shunt mim_driver_cascode mim_driver_bias mim_driver_reference
 + mim_split_block mim_split_main mim_split_peak mim_main_coupling mim_main_gate mim_main_shunt mim_main_bias
-+ mim_peak_coupling mim_peak_gate mim_peak_shunt mim_peak_bias mim_core_bypass
++ mim_main_block mim_peak_coupling mim_peak_gate mim_peak_shunt mim_peak_bias mim_peak_block mim_core_bypass
 + mim_combiner_main mim_combiner_peak mim_combiner_output mim_supply
 .endc
 .end
