@@ -9,9 +9,9 @@ xdriver rf_in drv_gate drv_bias drv_drain drv_out cal_done idrv vdd vss driver
 xdriverinput drv_gate drv_bias coil l=22.5n
 * 11 nh feed, resonates the drain and match capacitance
 xdriverfeed vdd drv_drain coil l=11n
-* middle-node resonator coils, tune each stack's middle node near the carrier
-xmaintank main_tank vss coil l=8n
-xpeaktank peak_tank vss coil l=11n
+* middle-node resonator coils, tuned below the carrier so that no stack oscillates with its gate tank
+xmaintank main_tank vss coil l=34n
+xpeaktank peak_tank vss coil l=44n
 xsplitter drv_out g_main g_peak gb_main vss splitter
 xmain g_main gb_main vb_main d_main main_middle main_tank main_deep vdd vss main_cell
 xpeak g_peak vb_peak d_peak peak_middle peak_tank peak_deep vdd vss peak_cell

@@ -7,8 +7,9 @@ xlower middle g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=640 ad=464 
 xupper d upper_gate middle middle sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=640 ad=464 as=465.45 pd=3385.6 ps=3396.18
 
 * middle-node resonator, dc block to the tank coil outside the cell
-* 15 pf in series with the 8 nh coil leaves about 6 nh, which resonates the middle node's
-* 5 pf (mostly the upper device's cgs) near the carrier instead of dumping its charge into the lower switch.
+* 15 pf with the 34 nh coil returns part of the middle node's charge (mostly the upper device's
+* cgs) that the lower switch would otherwise dump at turn-on. The node stays capacitive up to the
+* main gate's tank, because a coil near 8 nh tuned it near the carrier and oscillated with that tank.
 xblock middle tank sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 
 * isolated p-well of the upper switch

@@ -7,8 +7,9 @@ xlower middle g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=640 ad=464 
 xupper d upper_gate middle middle sky130_fd_pr__nfet_g5v0d10v5 w=3200 l=0.5 nf=640 ad=464 as=465.45 pd=3385.6 ps=3396.18
 
 * middle-node resonator, dc block to the tank coil outside the cell
-* 15 pf in series with the 11 nh coil. The coil sits above the main cell's 8 nh, because nearer
-* the middle node's resonance the off cell's middle node loads its drain and the off branch drops below 10 r_l.
+* 15 pf with the 44 nh coil, tuned well below the carrier like the main cell's: an 11 nh coil
+* joined the main cell's loop through the common node, and 6 to 8 nh let the off cell's middle node
+* load its drain, so that the off branch dropped below 10 r_l.
 xblock middle tank sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 
 * isolated p-well of the upper switch

@@ -23,7 +23,7 @@ xmain g gb vb_main d middle tank deep_well vdd 0 main_cell
 xwells middle deep_well 0 cell_wells
 
 * middle-node resonator coil, as in the top level
-xtank tank 0 coil l=8n
+xtank tank 0 coil l=34n
 
 * feed and design load
 * the combiner's main branch, then r_l less j r_l, as the combiner presents it at peak

@@ -24,7 +24,7 @@ xpeak g vb_peak d middle tank deep_well vdd 0 peak_cell
 xwells middle deep_well 0 cell_wells
 
 * middle-node resonator coil, as in the top level
-xtank tank 0 coil l=11n
+xtank tank 0 coil l=44n
 
 * feed and design load
 * the combiner's peaking branch, then r_l plus j r_l, as the combiner presents it at peak

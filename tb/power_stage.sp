@@ -27,8 +27,8 @@ xmainwells main_middle main_deep 0 cell_wells
 xpeakwells peak_middle peak_deep 0 cell_wells
 
 * middle-node resonator coils, as in the top level
-xmaintank main_tank 0 coil l=8n
-xpeaktank peak_tank 0 coil l=11n
+xmaintank main_tank 0 coil l=34n
+xpeaktank peak_tank 0 coil l=44n
 xcombiner d_main d_peak rf_out vdd 0 combiner
 rload rf_out 0 50
 
