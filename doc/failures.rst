@@ -219,3 +219,9 @@ Splitter held at -90 degrees over the Doherty region
 
 Back-off PAE at tt with the middle-node cells
    Until the peaking cell conducts, the combiner shows the main cell 43 + j55 ohm, so the main saturates (2.1 V of drain fundamental) only from about 12 dBm of output, where the line-up gives 30.9% (sweep, tt). 6 dB below the 16.7 dBm saturated output the main swings 1.8 V, and back-off PAE is 27.5%. 30% needs about 18 dBm of saturated output, or a larger back-off load in the combiner. The 1.12 pF main MIM saturated the main earlier (29.1% against 27.6% on the drive staircase at tt) but failed at the crossed corner above. The peaking bias at 0.3 of the main bias gave 27.8% at tt and 28.9% at ff_cold against 27.5% and 28.2% (sweep), with the peaking cell still under 1% of the main's current at back-off, a turn-on 0.5 to 0.7 dB earlier and 1 point more peak PAE. The driver at its budget moved back-off PAE from 25.5% to 25.8% with the first-cut cells. The bias stays at 0.2.
+
+Middle-node tank oscillating with the main gate tank
+   With the 8 nH tank on the main cell's middle node, the whole-IP sweep at ff_cold (2.0 V) swings between 0.3 V and 2.07 V of output with a period of about 20 carrier cycles from -14 to -11 dBm of drive, and ss_cold at 2.0 V loses 1.6 dB at -12 dBm. The power stage alone, 150 ns at ff_cold, shows a tone at 855 to 885 MHz up to 14 dB above the carrier on rf_out and both middle nodes from -8 to 0 dBm available at the splitter (ss_cold at 2.0 V: -4 to 0 dBm), and none at -10 dBm or from 4 dBm. The loop is the lower switch's gate-drain capacitance between two tanks, the main gate with its 5.45 nH splitter coil and the middle node with its tank, a tuned-gate tuned-drain oscillator whose gain rises as the lower switch conducts harder at mid drive and cold. The main tank replaced by an open removes the tone. The main coupling MIM removed, or the upper gate held at vdd, leaves it. A 4.5 nH splitter coil moves it to 985 MHz. A main tank coil of 6 to 16 nH leaves it (16 nH: -15 dBc at -4 dBm). A resistor in series with the tank removes it only from 30 ohm, where main_cell_stage falls from 63.6% to 55.5% at tt (10 ohm: 59.7%, -7.6 dBc left). A resistor between the gate port and the lower switch's gate removes it from 4 to 5 ohm, at 62.1% and 59.0% (5 ohm, tt and ss_hot) against 63.6% and 60.4%, and 5 dB less main gain at low drive. The same resistance in series with the splitter's main coil (4 ohm) gives 61.3% and 58.1%. A 5.45 ohm poly resistor between the splitter's gate tank and the main gate (4.7 ohm at ff_cold) removes it: no tone other than a harmonic above -71 dBc on rf_out from -10 to 13 dBm at the splitter, 200 ns, at ff_cold, ss_cold at 2.0 V and tt, while 3.1 ohm at ff_cold still leaves -69 dBc at 875 MHz. The damped gate tank drops the main gate from 1.20 V to 0.68 V at full drive (power_stage, tt), so the main cell alone at that swing gives 56.8% and 53.2% (tt and ss_hot) and the sweep's back-off PAE falls to 23.1% at tt and 18.8% at ss_hot, with 14.94 dBm saturated there. Not kept. The tank coils were then moved below the carrier, 34 nH on the main cell and 44 nH on the peaking cell, so that each middle node stays capacitive up to the gate tank's resonance. On the same power stage, 200 ns at ff_cold and ss_cold at 2.0 V, no tone other than a harmonic rises above -71 dBc from -10 to 13 dBm, and every sweep step rises. A 26 nH main coil with the 11 nH peaking coil still left -37 dBc, because the peaking cell's middle node joined the loop through the common node, and a 4 nH peaking coil cost the peaking cell 14 points alone (44.2%). The cells give 60.0% and 54.2% alone at tt against 63.6% and 58.7% with the 8 and 11 nH coils (main_cell_stage, peak_cell_stage, extracted).
+
+Splitter gate resistor against the gain
+   The oscillation above lifted the main gate tank's Q: at low drive the drawn gate is -1.2 - j27.7 ohm, a negative resistance that cancels most of the 5.45 nH coil's loss, and the main drew its low-drive gain from that. A resistance that removes the tone at the low poly corner (4.7 ohm) is more than twice the coil's own loss of about 2 ohm and takes that gain with it: power_stage at tt gives 6.6 dBm and 15.3% PAE at 0 dBm available against 11.2 dBm and 33.0%, and 36.9% against 41.3% at 11 dBm.
