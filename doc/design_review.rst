@@ -323,12 +323,90 @@ The model, the logic bench and the flow were read against the specification and 
    * - L1
      - With iref missing both sense nodes sit at vdd, the comparator reads its own offset against its noise, and a random answer passes the two-read bracket check about one search in four, so the search can end with cal_done high.
      - moderate
-     - None yet. Listed in the pending list as a miss of the logic bench.
-     - logic: ``no_reference_done``
-     - 4 of 40 start-ups with 1.5 mV offset sigma and 0.3 mV rms noise, an estimate: transistors are silent in transient, so late_iref cannot show it.
+     - A reference-present detector holds the search at its start while iref is missing (C1 and C10 of the review of the class-E change).
+     - logic: ``no_reference_done``; no_reference at every corner
+     - 0 of 40 start-ups in the logic bench (4 of 40 before the detector). no_reference: cal_done low and no MSB decision at all four corners.
    * - L2
      - The search has an asynchronous reset and no synchroniser, so a release of rst_n at any moment of the clock can go metastable.
      - moderate
      - None: the flow times the release as synchronous, 150 ns after a rising edge, as every bench drives it, and the constraints say so.
      - flow: ``setup_slack_ns`` (the recovery check is the worst path)
      - 98.08 ns at the slow corner.
+
+Review of the class-E change
+----------------------------
+
+The change that puts a resonator on each cell's middle node, brings the driver to its budget, lowers the peaking bias and adds a reference-present detector was read before design by a reviewer who had only the specification, the plan and the change, with trial values in scratch copies (a 15 pF block and 7.5 nH coil on both cells, a 60 pF upper-gate bypass, 0.2 peaking bias). C1 to C8 are that reviewer's cases. C9 and C10 were found later on the design itself, by the sweep at ff_cold and by late_iref. Figures come from the CI run of the datasheet (run A, extracted driver and cells) unless a row names another run. The mismatch rows use the vswr bench (tb/vswr.sp, the power stage at 11 dBm into a 3:1 load at eight phases and into 50 ohm), which `signoff sim signoff/dpa915.toml vswr --corner ff_cold` runs outside CI, because the specification judges the IP into 50 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 18 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Now
+   * - C1
+     - A detector that forces the replica to read below target drives the search to code 63. If iref arrives between the bracket's two compares, the code-62 compare is still forced below while the code-63 compare reads above, and cal_done rises at code 63, about 1.56 of the nominal DAC current (Icarus run around cal_sar: 4 of every 36 release cycles).
+     - serious
+     - The detector's flag reaches cal_sar as ref_ok through a thick-oxide inverter and two flip-flops, and the search is held at its start while it is low, so every search that can end in cal_done runs wholly with the reference present.
+     - logic: late-release case (twelve trim points, release at every cycle from 0 to 79); no_reference and late_iref at every corner
+     - logic: 0 failures in 1483 checks, no wrong and no early done in 960 late-release start-ups. no_reference: cal_done low, no MSB decision. late_iref: replica -1.40% to -0.25%, early_done 0.
+   * - C2
+     - Into a 3:1 mismatch at ff_cold, 2.0 V, the main upper device reaches 5.47 V at -90 degrees (trial values, 13 dBm into the splitter).
+     - moderate
+     - None in the circuit. The specification's 5.0 V row is judged into 50 ohm; the case is printed by the vswr bench.
+     - vswr at ff_cold
+     - 4.70 V at 270 degrees at 11 dBm, under the 5.0 V that the specification sets into 50 ohm. The combiner's output shunt MIM reaches 5.70 V at 0 degrees, above 5.0 V, and stays open: no row judges a mismatched load.
+   * - C3
+     - The off peaking cell's middle node rings to 3.08 V under mismatch and its lower device's gate-drain voltage reaches 4.68 V (4.02 V into 50 ohm), with the p-well forward by 0.11 V.
+     - moderate
+     - The peaking cell's tank coil is 44 nH, well below the carrier, so its off middle node does not resonate near it.
+     - vswr at ff_cold
+     - Peaking lower gate-drain 3.05 V at worst, middle node from 0.00 V, p-well at -0.25 V or less (never forward).
+   * - C4
+     - Under mismatch the main middle node falls to -0.62 V, forward-biasing the lower drain's junction to the substrate.
+     - minor
+     - As C3, with the 34 nH main tank.
+     - vswr at ff_cold
+     - Least main middle node -0.06 V.
+   * - C5
+     - The driver gives 9.47 dBm at 10.09 mA at ss_hot (driver_stage). +11 dBm in 12 mA needs 62% at 1.7 V, above what a class-AB stage with a Q 12 feed reaches.
+     - moderate
+     - Gate load 1.5 kohm, 3.2 pF output arm and 11 nH feed (design failures, "Driver at its +11 dBm budget"). The budget stays open in the pending list.
+     - sweep: ``driver_out_dbm``, ``driver_idd_ma``
+     - 10.70 dBm at 11.6 mA (tt), 9.52 dBm (ss_hot), 11.46 dBm at 12.4 mA (ff_cold).
+   * - C6
+     - The splitter's gate phase moves 17 degrees over the MIM corners alone, so little of the 26 degrees that R6 allows is left for the drain currents.
+     - moderate
+     - None: three splitter attempts are in the design failures. R6 stays open.
+     - sweep: ``phase_doherty_min_deg``, ``phase_doherty_max_deg``, printed only where gamma is 0.2 or more
+     - -79 to -64 degrees (tt), -89 to -68 (ss_hot), -68 to -47 (ss_cold), -85 to -62 (ff_cold).
+   * - C7
+     - The sweep's MIM row does not list the new DC-block MIMs.
+     - minor
+     - Both block MIMs are in the sweep's list.
+     - sweep at 2.0 V: ``mim_peak_v``
+     - 3.40 V at most over every MIM (ff_cold); the block MIMs stay under 1 V under mismatch (vswr).
+   * - C8
+     - The tank pin swings about 1.7 V below ground, so any diffusion on it would forward-bias.
+     - minor
+     - The tank pin is the block MIM's plate and metal only. It must stay free of diffusion when the core's pins are drawn.
+     - layout/core.tcl; LVS of main_cell and peak_cell
+     - DRC and LVS pass (run B).
+   * - C9
+     - With an 8 nH main tank the power stage oscillates at ff_cold and ss_cold at 2.0 V from mid drive: a tuned-gate tuned-drain loop through the lower switch's gate-drain capacitance, between the main gate's tank and the middle node's tank, at 845 to 885 MHz up to 13 dB above the carrier. mu at the quiescent bias does not see it.
+     - serious
+     - Tank coils of 34 nH (main) and 44 nH (peaking), tuned below the carrier, so each middle node stays capacitive up to the gate tank's resonance. Damping the gate path instead took the main's gain (design failures).
+     - power stage, 200 ns, -10 to 13 dBm at the splitter, spectrum of rf_out, ff_cold and ss_cold at 2.0 V and tt (scratch decks of the power_stage circuit); sweep: every step
+     - No tone other than a harmonic above -71 dBc. Every sweep step rises, by 0.03 dB at least (ff_cold).
+   * - C10
+     - A forced decision can agree with the trim point, so the first search with iref arriving late finishes on it: late_iref reads early_done 1 at tt with the comparator forced above.
+     - moderate
+     - As C1: the flag holds the search rather than forcing the comparator, and the force device left the replica.
+     - late_iref at every corner; logic: late-release case
+     - early_done 0 at every corner, 47 cycles from reset with iref at 2 us.
+
+The items of the earlier reviews that this change was to close stand as follows. F5: the main cell alone gives 60.0% drain efficiency extracted at tt against 54.7% before and the 62% aim (main_cell_stage in run B: 60.0%, 56.4% and 62.4% at tt, ss_hot and ff_cold), the 8 nH tank's 63.6% having oscillated (C9). R5: the peaking cell draws 4.7%, 3.8%, -0.3% and 9.7% of the main's current at back-off (tt, ss_hot, ss_cold, ff_cold), open at ff_cold, because the 0.25 peaking bias was kept for the saturated output (15.26 dBm) and back-off PAE (22.36%) at ss_hot. R6: open (C6), with the main drain voltage moving 0.96 to 1.29 dB over the top 6 dB. Back-off PAE at tt is 26.3% against the 30% stretch. Each stays in the pending list with its attempts. The calibration bench runs at reltol 2e-3 rather than 1e-3, which saves about 9 s of its 37 s a run for the missing-reference bench; the comparator decides every sub-millivolt input correctly up to 3e-3 (F7), and the codes at tt, ss_cold and ff_cold and in five mismatch samples at ss_cold are the same at both tolerances.

@@ -1,4 +1,5 @@
 import math
+import sys
 
 import numpy as np
 
@@ -54,10 +55,18 @@ def at_backoff(pout_dbm, figure, backoff_db=6.0):
 
 
 def turn_on(drive_dbm, peak_ma, main_ma, share=0.05):
-    """Least drive at which the peaking cell's DC current reaches share of the main's, interpolated."""
+    """Least drive of the sweep at which the peaking cell's DC current reaches share of the main's, interpolated.
+
+    A cell that carries its share already at the lowest drive turns on at or below it, and the lowest
+    drive is returned with a note on standard error, so that a window on the figure fails.
+    """
     ratio = [peak / main if main > 0 else math.inf for peak, main in zip(peak_ma, main_ma)]
+    if not ratio:
+        raise NoFigure("no drive steps to take a turn-on from")
     if ratio[0] >= share:
-        raise NoFigure(f"the peaking cell carries {100 * ratio[0]:.1f}% of the main's current at the lowest drive")
+        print(f"note: the peaking cell carries {100 * ratio[0]:.1f}% of the main's current at the lowest drive, "
+              f"{drive_dbm[0]:.2f} dBm, so it turns on at or below it", file=sys.stderr)
+        return float(drive_dbm[0])
     return crossing(list(drive_dbm), ratio, share)
 
 

@@ -76,8 +76,11 @@ def test_turn_on_either_order():
     peak = [0.0, 0.1, 0.5, 3.0, 20.0]
     assert rf.turn_on(drive, peak, main) == pytest.approx(-10 + 5 * (0.05 - 0.025) / (0.1 - 0.025))
     assert rf.turn_on(drive, [0.0, 0.0, 0.0, 0.5, 20.0], main) == pytest.approx(-5 + 5 * (0.05 - 1 / 60) / (20 / 35 - 1 / 60))
+    assert rf.turn_on(drive, [1.0, 1.0, 1.0, 3.0, 20.0], main) == -20.0
     with pytest.raises(rf.NoFigure):
-        rf.turn_on(drive, [1.0, 1.0, 1.0, 3.0, 20.0], main)
+        rf.turn_on(drive, [0.0, 0.0, 0.0, 0.0, 0.0], main)
+    with pytest.raises(rf.NoFigure):
+        rf.turn_on([], [], [])
 
 
 def test_mu_known_networks():
