@@ -305,9 +305,9 @@ The model, the logic bench and the flow were read against the specification and 
    * - M2
      - The peaking divider's two legs swapped leave the back-off PAE within its limit (25.7% at tt) but turn the peaking cell on about 6 dB early, which no transistor row catches.
      - serious
-     - The model's turn-on drive has its own row, -10 to -5 dBm, with the swapped divider as its planted fault.
+     - The model's turn-on drive has its own row, a 5 dB window about the turn-ons, with the swapped divider as its planted fault.
      - model: ``peak_on_dbm``; tests/faults/swapped_peak_divider.patch
-     - -8.07 to -6.89 dBm; -14.87 dBm at tt with the fault (model bench in a patched copy).
+     - -10.46 to -7.90 dBm in a window of -11.25 to -6.25 dBm, centred on the turn-ons of the 0.25 peaking bias; -20.15, -25, -14.09 and -19.53 dBm (tt, ss_hot, ss_cold, ff_cold) with the fault (model bench in a patched copy), where the peaking cell carries its share from the lowest drive.
    * - M3
      - The model leaves out the comparator's supply current.
      - moderate

@@ -225,3 +225,6 @@ Middle-node tank oscillating with the main gate tank
 
 Splitter gate resistor against the gain
    The oscillation above lifted the main gate tank's Q: at low drive the drawn gate is -1.2 - j27.7 ohm, a negative resistance that cancels most of the 5.45 nH coil's loss, and the main drew its low-drive gain from that. A resistance that removes the tone at the low poly corner (4.7 ohm) is more than twice the coil's own loss of about 2 ohm and takes that gain with it: power_stage at tt gives 6.6 dBm and 15.3% PAE at 0 dBm available against 11.2 dBm and 33.0%, and 36.9% against 41.3% at 11 dBm.
+
+Swapped peaking divider with no turn-on
+   With the peaking bias at 0.25 of the main's, the swapped divider puts vb_peak at 0.75 of vb_main, and at tt, ss_hot and ff_cold the peaking cell already carries 5% of the main's current at the lowest drive of the model and of the whole-IP comparison. The turn-on reader then gave no figure, the model bench stopped at three corners, and signoff did not count the planted fault as caught, although the row had no value. Equal divider legs (0.5) moved the model's turn-on only to -11.13 dBm at tt, -10.24 at ss_hot and -9.87 at ss_cold, inside the window. The reader now gives the lowest drive of the sweep, with a note, where the cell carries its share there already, so the swapped divider reads -20.15 dBm at tt, -25 dBm at ss_hot, -14.09 dBm at ss_cold and -19.53 dBm at ff_cold (model bench in a patched copy).
