@@ -126,7 +126,7 @@ Each figure names its run and its netlist. "Extracted" means the drawn driver, m
      - Source
    * - A
      - ``signoff run signoff/dpa915.toml``, in CI (``.ci/run`` on a clean clone)
-     - commit 8e08c27; the verdict is given in the README
+     - commit 8e08c27; 28 of 28 rows met, the planted swapped-divider fault missed (no turn-on figure). The CI run of commit 0bb3887, which mends the turn-on reader, ended SIGNOFF PASS with the same figures within extraction noise (README)
    * - B
      - ``signoff run signoff/driver.toml``, ``signoff/main_cell.toml`` and ``signoff/peak_cell.toml``, in the same CI run
      - commit 8e08c27; SIGNOFF PASS each

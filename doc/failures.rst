@@ -228,3 +228,6 @@ Splitter gate resistor against the gain
 
 Swapped peaking divider with no turn-on
    With the peaking bias at 0.25 of the main's, the swapped divider puts vb_peak at 0.75 of vb_main, and at tt, ss_hot and ff_cold the peaking cell already carries 5% of the main's current at the lowest drive of the model and of the whole-IP comparison. The turn-on reader then gave no figure, the model bench stopped at three corners, and signoff did not count the planted fault as caught, although the row had no value. Equal divider legs (0.5) moved the model's turn-on only to -11.13 dBm at tt, -10.24 at ss_hot and -9.87 at ss_cold, inside the window. The reader now gives the lowest drive of the sweep, with a note, where the cell carries its share there already, so the swapped divider reads -20.15 dBm at tt, -25 dBm at ss_hot, -14.09 dBm at ss_cold and -19.53 dBm at ff_cold (model bench in a patched copy).
+
+Peaking bias at 0.2 with the tanks below the carrier
+   With the 34 and 44 nH tank coils and the peaking bias at 0.2 of the main's, the sweep gave 15.13 dBm saturated and 22.18% back-off PAE at ss_hot, under the 22.2% of the design before the middle-node tanks, with the peaking share at back-off 2.6% (tt), 2.0% (ss_hot), -0.4% (ss_cold) and 6.3% (ff_cold) (signoff sim of the sweep at commit b0747a8). At 0.25 the same sweep gave 15.26 dBm and 22.37% at ss_hot and 9.7% of share at ff_cold. The bias is 0.25, for the specification's rows at ss_hot, and the share at ff_cold stays open.

@@ -19,7 +19,7 @@ The two power cells meet in the compact reactive-compensation LC current combine
 
 ## Results
 
-The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figure below simulates their extracted netlists, with the fingers of each transistor merged, together with the schematics of every other block (splitter, combiner, coils, bias DAC, bias core, replica, comparator). Schematics carry the kit's models and junction areas, and estimated wire loads only on nets that no drawn block owns. The figures come from `signoff run signoff/dpa915.toml`, as `make test` runs it in CI (`.ci/run` on a clean clone, RUN_A), with the bench named in the last column. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C) and ff_cold (2.0 V, -20 C). signoff prints these rows as met "on the schematic" because the undrawn blocks stay schematics.
+The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figure below simulates their extracted netlists, with the fingers of each transistor merged, together with the schematics of every other block (splitter, combiner, coils, bias DAC, bias core, replica, comparator). Schematics carry the kit's models and junction areas, and estimated wire loads only on nets that no drawn block owns. The figures come from `signoff run signoff/dpa915.toml`, as `make test` runs it in CI (`.ci/run` on a clean clone, commit 8e08c27, run A of the datasheet). That run met all 28 rows but missed its planted swapped-divider fault, because the turn-on reader gave no figure where the peaking cell conducts from the lowest drive. Commit 0bb3887 mends the reader, and its own CI run ended SIGNOFF PASS for dpa915, driver, main_cell and peak_cell, with the same figures within 0.005 dB and 0.005 points, the replica errors within 0.07 points and the model's AM-PM within 0.45 degrees (Magic's capacitor order differs between extractions), with the bench named in the last column. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C) and ff_cold (2.0 V, -20 C). signoff prints these rows as met "on the schematic" because the undrawn blocks stay schematics.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
