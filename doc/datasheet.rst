@@ -586,7 +586,7 @@ Conditions not met or not checked
    * - Logic supply corners
      - The kit's standard-cell Liberty stops at 1.95 V, so the flow times the search at 1.60 V, 100 C (slow) and 1.95 V, -40 C (fast), the nearest to the IP's 1.7 to 2.0 V and -20 to 85 C.
    * - Crossed corners
-     - The crossings of process, supply, temperature and passives outside the four corners run each block's shortest bench outside CI (``make crossed``, Design review, Crossed corners). No locked row reaches them.
+     - The crossings of process, supply, temperature and passives outside the four corners run each block's shortest bench outside CI (``make crossed``, Design review, Crossed corners). No locked row reaches them. They were last run on the cells before the middle-node tanks; the cells and driver of this release have not been run there.
    * - Noise
      - Not checked. ngspice has no periodic noise analysis.
    * - Harmonics
