@@ -279,7 +279,7 @@ Each block's shortest bench was run once at crossings of the specification's ran
      - ss, 1.7 V, 85 C, fast passives: replica -1.46% after trim, code 22
      - -1.46% to -0.09% after trim, 36 cycles, final codes 11 to 34 (ff, 2.0 V, -20 C, slow passives: +33.3% before trim)
 
-The power stage was the one block that stopped working at a crossing: the first splitter sized against the drawn gates (D3) gave 1.4% PAE at ss, 1.7 V, 85 C with fast passives, 10.9% at ss, 1.7 V, -20 C and 13.1% at ff, 1.7 V, 85 C, all with fast passives. The splitter now in place is the mend. No locked row can reach a passives corner other than its own, so the case is kept in ``make crossed`` and in this table rather than as a row. This table is of the cells before the middle-node tanks. Of the present design only power_stage at ss, 1.7 V, 85 C with fast passives was run, with the 8 and 11 nH tanks and the present splitter: 15.3 dBm and 20.7% PAE at 11 dBm. The rest of ``make crossed`` has not been run on the cells and driver of the class-E change.
+The power stage was the one block that stopped working at a crossing: the first splitter sized against the drawn gates (D3) gave 1.4% PAE at ss, 1.7 V, 85 C with fast passives, 10.9% at ss, 1.7 V, -20 C and 13.1% at ff, 1.7 V, 85 C, all with fast passives. The splitter now in place is the mend. No locked row can reach a passives corner other than its own, so the case is kept in ``make crossed`` and in this table rather than as a row. This table is of the cells before the middle-node tanks. With the class-E cells and their first 8 and 11 nH tanks, power_stage at ss, 1.7 V, 85 C with fast passives gave 15.3 dBm and 20.7% PAE at 11 dBm with the present splitter. ``make crossed`` has not been run on the final cells, tanks and driver.
 
 Review of the model, the logic and its flow
 -------------------------------------------
