@@ -19,7 +19,7 @@ The two power cells meet in the compact reactive-compensation LC current combine
 
 ## Results
 
-The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figure below simulates their extracted netlists, with the fingers of each transistor merged, together with the schematics of every other block (splitter, combiner, coils, bias DAC, bias core, replica, comparator). Schematics carry the kit's models and junction areas, and estimated wire loads only on nets that no drawn block owns. The figures come from `signoff run signoff/dpa915.toml`, as `make test` runs it in CI (`.ci/run` on a clean clone, commit 8e08c27, run A of the datasheet). That run met all 28 rows but missed its planted swapped-divider fault, because the turn-on reader gave no figure where the peaking cell conducts from the lowest drive. Commit 0bb3887 mends the reader, and its own CI run ended SIGNOFF PASS for dpa915, driver, main_cell and peak_cell, with the same figures within 0.005 dB and 0.005 points, the replica errors within 0.07 points and the model's AM-PM within 0.45 degrees (Magic's capacitor order differs between extractions), with the bench named in the last column. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C) and ff_cold (2.0 V, -20 C). signoff prints these rows as met "on the schematic" because the undrawn blocks stay schematics.
+The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figure below simulates their extracted netlists, with the fingers of each transistor merged, together with the schematics of every other block (splitter, combiner, coils, bias DAC, bias core, replica, comparator). Schematics carry the kit's models and junction areas, and estimated wire loads only on nets that no drawn block owns. The figures come from `signoff run signoff/dpa915.toml`, as `make test` runs it in CI (`.ci/run` on a clean clone, commit 8e08c27, run A of the datasheet), with the bench named in the last column. That run met all 28 rows but missed its planted swapped-divider fault, because the turn-on reader gave no figure where the peaking cell conducts from the lowest drive. Commit 0bb3887 mends the reader, and its own CI run ended SIGNOFF PASS for dpa915, driver, main_cell and peak_cell, with the same figures within 0.005 dB and 0.005 points, the replica errors within 0.07 points and the model's AM-PM within 0.45 degrees (Magic's capacitor order differs between extractions). Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C) and ff_cold (2.0 V, -20 C). signoff prints these rows as met "on the schematic" because the undrawn blocks stay schematics.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The driver, main_cell and peak_cell are drawn (layout/core.tcl), and every figur
 | main_cell | 162683 um2 | drain efficiency alone, 53% min | 60.0% | 56.4% | 62.4% |
 | peak_cell | 134099 um2 | drain efficiency alone, 48% min | 54.9% | 52.2% | 56.7% |
 
-The drawn blocks' rows come from `signoff run signoff/CELL.toml`, whose DRC and LVS pass, with the block extracted and its neighbours in the bench from their schematics. The extracted drain wiring is 604 fF on the main cell and 586 fF on the peaking cell (drain_wiring), and each class-E shunt MIM is sized with it on the extracted cell. Each cell's middle node carries a DC-blocking 15 pF MIM inside the cell to a tank pin, and a coil outside the drawn core from that pin to ground, 34 nH for the main cell and 44 nH for the peaking cell. The coils tune the middle nodes below the carrier: they return part of the middle node's charge that the lower switch would otherwise dump, and keep the node capacitive up to the main gate's tank, with which a coil tuned near the carrier oscillated (design review, C9). The drawn core is plotted in doc/core.png (`make plot`).
+The drawn blocks' rows come from `signoff run signoff/CELL.toml`, whose DRC and LVS pass, with the block extracted and its neighbours in the bench from their schematics. The extracted drain wiring is 604 fF on the main cell and 586 fF on the peaking cell (drain_wiring), and each class-E shunt MIM is sized with it on the extracted cell. Each cell's middle node carries a DC-blocking 15 pF MIM inside the cell to a tank pin, and a coil outside the drawn core from that pin to ground, 34 nH for the main cell and 44 nH for the peaking cell. The coils tune the middle nodes below the carrier: they return part of the middle node's charge that the lower switch would otherwise dump, and keep the node capacitive up to the main gate's tank, with which a coil tuned near the carrier oscillated (Design review, Review of the class-E change, C9). The drawn core is plotted in doc/core.png (`make plot`).
 
 The code and cal_done buffers are the kit's 1.8 V standard cells on vdd. At a 2.0 V supply their devices see up to 2.03 V (stress at 2.0 V), above the 1.95 V to which the kit characterises them. Every other 1.8 V device is held to 1.95 V.
 
