@@ -194,7 +194,7 @@ Larger time step for the calibration bench
    With RF off, raising the calibration bench's largest step from 10 ns to 50 ns, 200 ns, 250 ns or 1 us cut its timepoints at tt only from 13230 to 13038, and its CPU time by about 1 s of 37, within the spread between repeated runs on this machine (at ss_cold and ff_cold the 50 ns runs took longer). The step is set by the clock edges and the comparator's decisions, not by the ceiling. The bench keeps 10 ns and runs at reltol 2e-3, which takes 37 s to 29 s at tt with the replica error within 0.03 points and the same code at tt, ss_cold and ff_cold.
 
 Missing-reference bench at the loop's tolerance
-   The first missing-reference bench ran at the loop's reltol of 1e-3 and took 57 s of CPU at tt, 65 s and 63 s with 50 ns and 200 ns steps. Its decisions are all 0.6 V or more, so it runs at 1e-2, 20 to 24 s a corner, with the same figures.
+   The first missing-reference bench ran at the loop's reltol of 1e-3 and took 57 s of CPU at tt, 65 s and 63 s with 50 ns and 200 ns steps. With the comparator then forced, its decisions were all 0.6 V or more, and at 1e-2 it took 20 to 24 s a corner with the same figures. The detector now holds the search at its start, so the bench reads no decision at all; it stays at 1e-2 and takes 39 to 50 s a corner.
 
 Reference detector forcing the replica below target
    The first reference-present detector pulled target low while iref was missing, so every decision read the replica below target and the search ended at code 63. When iref arrived between the bracket's two compares, the code-62 compare was still forced below while the code-63 compare was real and read above, and cal_done rose at code 63, about 1.56 times the nominal DAC current. The logic bench's late-release case, with the force released at every cycle from 0 to 79 at twelve trim points, gave 98 such start-ups of 960. The force device now pulls sense low, the search ends at code 0 and the compare below the result is forced above, so the bracket fails. The same case gives none.
