@@ -53,7 +53,7 @@ Ports
      - reset, active low; calibration starts when it rises
    * - cal_done
      - output
-     - high when the bias is trimmed and checked; the RF drive may start
+     - high when the bias is trimmed and checked; the driver is then enabled, and the RF drive starts once its bias has settled (1.25 us after cal_done in the system bench)
 
 Operating conditions
 --------------------
@@ -506,7 +506,7 @@ Cycle 0 ends at the first clock edge after rst_n rises. The code is set at the s
    * - 32 to 35
      - bracket check above: the code two above the result (clamped at 63) must read high
    * - 36
-     - cal_done high from the 36th edge, code back at the result and frozen, driver enabled
+     - cal_done high from the 36th edge, code back at the result and frozen, driver enabled. The driver's bias nodes charge only from then, so a drive started as cal_done rises gives less than full output until that bias has settled
    * - any, from the edge that ends cycle 2 until cal_done
      - search held at cycle 0 with the code at mid-scale while the synchronised ref_ok is low
 

@@ -143,7 +143,7 @@ Narrower driver for the line-up gain
    A 32-finger common source with the same match gave 8.50 dBm at 8.68 mA at ss_hot, 1.8 dB below the 52-finger driver, and the line-up at tt still came within 1 dB of its full-drive output from -5 dBm, because the narrow stage compresses softly from low drive up. Retuning its input coil to 28 nH mismatched the input (-1.75 dBm delivered). 40 fingers gave 9.56 dBm at 9.74 mA with about 5 dB of early saturation left. The driver's efficiency stayed between 53 and 62% for 40 to 64 fingers, feed coils of 13.4 to 17 nH and output MIMs of 2.0 to 3.5 pF. Its width stays, and a 0.6 kohm load at its gate takes the gain out instead.
 
 Driver quiescent current
-   At 0.26 mA the tt sweep lost 1.1 points of peak PAE and 0.5 of back-off PAE. At 1.04 mA it gained 0.25 and 0.4 points but the line-up saturated from -5 dBm again. The mirror keeps 0.52 mA.
+   At 0.26 mA the tt sweep lost 1.1 points of peak PAE and 0.5 of back-off PAE. At 1.04 mA it gained 0.25 and 0.4 points but the line-up saturated from -5 dBm again. The mirror keeps its 0.52 mA aim.
 
 Stress bench without the wells
    The stress bench flattens the netlist itself to find every 1.8 V device. Once the cells' well junctions moved into cell_wells, which the configuration's include list defines and the cell netlists do not, it stopped on an unknown subcircuit at every corner. It now also reads the project's own files that the simulation header includes.

@@ -12,7 +12,7 @@ xcopy pref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12.8 l=16 nf=1 ad=3.712 a
 * lvt because the standard pfet needs 1.2 V of gate drive at l=4
 xref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
-* driver bias, 40 ua, enough to charge its bias nodes within 0.4 us of cal_done
+* driver bias, 40 ua aim, less when slow process or 1.7 V leaves the mirror little headroom
 xdrive idrv pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=4 nf=20 ad=7.25 as=7.975 pd=55.8 ps=61.38
 
 * base current, 65 fingers of 1.6 ua = 104 ua at code 0, always steered out

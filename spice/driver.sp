@@ -7,11 +7,11 @@ xenablebarn enable_bar en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 * twice the nfet for equal edges
 xenablebarp enable_bar en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Both gates are held at vss until en rises, so the stage neither conducts nor passes rf
-* before calibration ends. ibias then recharges them, about 15 pF to 1.3 V at 40 ua.
+* before calibration ends. ibias then recharges them, about 16 pF.
 xcascodeoff cascode_gate enable_bar vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreferenceoff reference enable_bar vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* class-ab mirror, 13 to 1 from the 40 ua of ibias, 0.52 ma quiescent
+* class-ab mirror, 13 to 1 from ibias, 0.52 ma quiescent at its 40 ua aim, less when ibias falls short
 * The reference sits under a replica of the cascode, and the cascode's gate is taken from
 * the top of that stack, so the common source rests at the reference's drain voltage.
 * four unit fingers of the common source

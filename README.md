@@ -88,7 +88,7 @@ The rows that are not met yet, and the parts of the specification that are not b
 | iref | input | reference current, 10 uA into the pin |
 | clk | input | 4 MHz clock, 0 to vdd |
 | rst_n | input | reset, active low; calibration starts when it rises |
-| cal_done | output | high when the bias is trimmed and checked; the RF drive may start |
+| cal_done | output | high when the bias is trimmed and checked; the driver is then enabled, and the RF drive starts once its bias has settled (1.25 us after cal_done in the system bench) |
 
 ## Use
 
